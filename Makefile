@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+SIGNOFF ?= signoff
+
+RTL := rtl/sar_logic.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl synth test-rtl channel test clean
+
+all: rtl
+
+rtl: build/rtl/sar_logic.vvp
+
+build/rtl/sar_logic.vvp: rtl/sar_logic_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/rtl/sar_logic_tb.vvp: rtl/tb/sar_logic_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# synthesis check only; the hardened flow is a later part
+synth: $(RTL)
+	@mkdir -p build/synth
+	TMPDIR=/tmp $(YOSYS) -q -l build/synth/yosys.log \
+	  -p "read_slang $(RTL); synth -top sar_logic; check -assert; stat" > /dev/null
+	@grep -A30 "Printing statistics" build/synth/yosys.log | grep -E "cells|DFF" | head -5
+
+test-rtl: build/rtl/sar_logic_tb.vvp
+	$(VVP) -n $< | tee build/rtl/sar_logic_tb.log
+	@grep -q "^checks = " build/rtl/sar_logic_tb.log
+
+# one channel run at typical, with its codes
+channel: rtl
+	$(SIGNOFF) sim signoff/daylight_sar.toml channel --corner tt
+	@grep "^row " build/signoff/daylight_sar.sim.channel/spec/channel/tt/run.log
+
+test: rtl synth test-rtl
+	./scripts/run_signoff $(CONFIGS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,181 @@
+daylight-sar channel at 25 MHz, pixel to code
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/sampler.sp
+.include spice/cdac.sp
+.include spice/refsw.sp
+.include spice/trimsw.sp
+.include spice/preamp.sp
+.include spice/latch.sp
+.include spice/bias.sp
+.include spice/sar_logic.sp
+.include spice/daylight_sar.sp
+.include benches/pixel.sp
+.param vdd=1.8 vddd=1.8
+
+* operating point
+* alpha is the conversion gain of the schematic at tt, printed by this deck
+.param alpha=0.9713
+.param vcm=0.9 vth=1.06 lsb=0.78125m
+.param vrefp={vcm+0.4/alpha} vrefn={vcm-0.4/alpha}
+
+.include benches/channel_setup.sp
+
+* column target, reset and signal level of each row
+vtarget target 0 pwl(0 1.1 730n 1.1 732n 1.4 1730n 1.4 1732n 1.1
++ 2210n 1.1 2212n 1.09375 2730n 1.09375 2732n 1.4 3210n 1.4 3212n 1.39375
++ 3730n 1.39375 3732n 1.1 4210n 1.1 4212n 1.0 4730n 1.0 4732n 1.1
++ 5210n 1.1 5212n 0.7 5730n 0.7 5732n 1.1 6210n 1.1 6212n 0.35
++ 6730n 0.35 6732n 1.4 7210n 1.4 7212n 1.3 7730n 1.3 7732n 1.4
++ 8210n 1.4 8212n 1.0 8730n 1.0 8732n 1.4 9210n 1.4 9212n 0.65)
+* clock, reset and row start
+* CLK rises at 10 ns and every 40 ns after. ROW_START is launched 1 ns after the falling
+* edge of c24, as a row generator clocked on that edge would, and the first row's
+* start is already high at power-up.
+vclk clk_src 0 pulse(0 {vddd} 9.9n 0.2n 0.2n 19.8n 40n)
+xclk clk_src clk vddd 0 pin_driver
+vrst rst_src 0 pwl(0 0 5n 0 5.2n {vddd})
+xrst rst_src rst_n vddd 0 pin_driver
+vrow1 row_a row_b pwl(0 {vddd} 30.9n {vddd} 31.1n 0)
+vrow2 row_b 0 pulse(0 {vddd} 990.9n 0.2n 0.2n 39.8n 1u)
+xrow row_a row_start vddd 0 pin_driver
+
+.control
+set num_threads=1
+* xspice cuts trtol to 1, which triples the time points for no gain in accuracy here
+option klu xtrtol=7
+tran 0.1n 10u 0 1n
+let vh = v(vddd)[0] / 2
+let lsb = 0.78125e-3
+
+* conversion gain from the first MSB step, c2 of row 0
+meas tran top_before find v(xdut.top) at=109n
+meas tran top_after find v(xdut.top) at=128n
+meas tran msb_before find v(xdut.b9) at=109n
+meas tran msb_after find v(xdut.b9) at=128n
+let alpha_meas = 2 * (top_after - top_before) / (msb_after - msb_before)
+echo "alpha = $&alpha_meas"
+
+* each row's code, input and internal levels
+let code = 0 * vector(10)
+let conv1_end = 0 * vector(10)
+let sig_error = 0 * vector(10)
+let valid_ok = 1
+let r = 0
+while r < 10
+  let t0 = 10e-9 + r * 1e-6
+  let tvalid = t0 + 983e-9
+  let tcode = t0 + 985e-9
+  let trst = t0 - 21e-9
+  if r = 0
+    let trst = t0 + 59e-9
+  end
+  let tsig = t0 + 459e-9
+  let topen = t0 + 559.5e-9
+  meas tran valid_at find v(valid) at=$&tvalid
+  if valid_at < vh
+    let valid_ok = 0
+  end
+  let this_code = 0
+  let bit_index = 0
+  while bit_index < 10
+    meas tran bit find v(dcds$&bit_index) at=$&tcode
+    let this_code = this_code + (bit gt vh) * 2^bit_index
+    let bit_index = bit_index + 1
+  end
+  let code[r] = this_code
+  meas tran vrst_settled find v(vin) at=$&trst
+  meas tran vsig_settled find v(vin) at=$&tsig
+  meas tran top_open find v(xdut.top) at=$&topen
+  meas tran top_conv1 find v(xdut.top) at=$&tsig
+  let this_dv = (vrst_settled - vsig_settled) / lsb
+  let this_sig = (top_open - vsig_settled) / lsb
+  let sig_error[r] = this_sig
+  let this_conv1 = (top_conv1 - v(vth)[0]) / (lsb * alpha_meas)
+  let conv1_end[r] = this_conv1
+  echo "row $&r: code $&this_code, dV $&this_dv LSB, VSIG sample error $&this_sig LSB, TOP at end of conversion 1 $&this_conv1 LSB"
+  let r = r + 1
+end
+
+* row time, ROW_START pin to VALID, rows 1 to 9
+let t_cds = 0
+let k = 1
+while k < 10
+  let next = k + 1
+  meas tran t_start when v(row_start)=$&vh rise=$&k
+  meas tran t_valid when v(valid)=$&vh rise=$&next
+  let this_t = t_valid - t_start
+  if this_t > t_cds
+    let t_cds = this_t
+  end
+  let k = k + 1
+end
+let t_cds_us = t_cds * 1e6
+
+* dark level: dark rows, and 8 LSB rows less 7.5
+let dark = 0 * vector(4)
+let dark[0] = code[0]
+let dark[1] = code[1]
+let dark[2] = code[2] - 7.5
+let dark[3] = code[3] - 7.5
+let dark_worst = dark[0]
+let i = 1
+while i < 4
+  if abs(dark[i]) > abs(dark_worst)
+    let dark_worst = dark[i]
+  end
+  let i = i + 1
+end
+
+* transfer error at dV 0.1, 0.4 and 0.75 V, rows 4 to 9
+let dv_set = 0 * vector(10)
+let dv_set[4] = 0.1
+let dv_set[5] = 0.4
+let dv_set[6] = 0.75
+let dv_set[7] = 0.1
+let dv_set[8] = 0.4
+let dv_set[9] = 0.75
+let cds_error = 0
+let i = 4
+while i < 10
+  let this_error = abs(code[i] - (dv_set[i] / lsb - 0.5))
+  if this_error > cds_error
+    let cds_error = this_error
+  end
+  let i = i + 1
+end
+
+* conversion 1 ends within an LSB of the threshold
+let conv1_worst = conv1_end[0]
+let i = 1
+while i < 10
+  if abs(conv1_end[i]) > abs(conv1_worst)
+    let conv1_worst = conv1_end[i]
+  end
+  let i = i + 1
+end
+
+* VSIG sample at VRST 1.4 V and dV 0.75 V
+let vsig_error = sig_error[9]
+
+* analog power over row 5
+meas tran idda avg i(vdda) from=5.01u to=6.01u
+let p_analog = -idda * v(vdda_src)[0] * 1e6
+
+* TOPL range
+meas tran topl_low min v(xdut.topl) from=20n to=10u
+meas tran topl_high max v(xdut.topl) from=20n to=10u
+
+if valid_ok = 1
+  echo "t_cds_us = $&t_cds_us"
+  echo "dcds_dark_lsb = $&dark_worst"
+  echo "cds_error_lsb = $&cds_error"
+  echo "p_analog_uw = $&p_analog"
+  echo "vsig_error_lsb = $&vsig_error"
+  echo "conv1_top_lsb = $&conv1_worst"
+  echo "topl_min_v = $&topl_low"
+  echo "topl_max_v = $&topl_high"
+else
+  echo "channel: a row gave no VALID, so no figure is printed"
+end
+.endc
+.end

@@ -1,0 +1,53 @@
+* channel bench setup: references, pixel, trim and the macro
+
+* supplies and references
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+vddd vddd 0 {vddd}
+vrp vrp_src 0 {vrefp}
+rrp vrp_src vrp 10
+vcms vcm_src 0 {vcm}
+rcm vcm_src vcm 10
+vrn vrn_src 0 {vrefn}
+rrn vrn_src vrn 10
+vths vth_src 0 {vth}
+rth vth_src vth 100
+cth vth 0 1p
+* bench bias current, drawn from VDDA so that it counts in the macro's power
+ibias vdda ibias_src 5u
+rbias ibias_src ibias 100k
+
+* pixel and column
+* The follower gate is set by a replica column in a bench servo loop, so that the settled
+* column sits exactly on each row's reset and signal level. The replica has no line
+* capacitance and follows the 2 ns edges of the target.
+vpix vpix 0 3.0
+vsel rowsel 0 3.3
+iref vpix iref 40u
+irefcal vpix irefcal 40u
+xreplica fdcal rowsel colcal vpix irefcal 0 pixel_follower
+* The loop output is bounded to the pixel supply so that the operating point can't
+* settle with the follower cut off and its gate at a huge voltage.
+bservo fdcal 0 v=1.5+1.5*tanh(1e5*(v(target)-v(colcal)))
+.nodeset v(fdcal)=2.0 v(colcal)=1.2
+efd fd_src 0 fdcal 0 1
+rfd fd_src fd 100
+xpixel fd rowsel vin vpix iref 0 pixel_column
+
+* trim code 8, the bridge's centre
+vtrimhi trim_hi 0 {vddd}
+rtrim3 trim_hi trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+xdut vdda 0 vddd 0 vin vrp vcm vrn vth ibias clk rst_n row_start trim3 trim2 trim1 trim0
++ dcds9 dcds8 dcds7 dcds6 dcds5 dcds4 dcds3 dcds2 dcds1 dcds0 valid daylight_sar
+
+* pin loads
+cvalid valid 0 20f
+
+.save v(vdda_src) v(vin) v(xdut.top) v(xdut.topl) v(xdut.b9) v(valid) v(row_start) v(clk) i(vdda)
++ v(dcds9) v(dcds8) v(dcds7) v(dcds6) v(dcds5) v(dcds4) v(dcds3) v(dcds2) v(dcds1) v(dcds0)
++ v(target) v(vddd) v(vth)
+

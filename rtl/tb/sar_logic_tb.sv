@@ -1,0 +1,252 @@
+`timescale 1ns/1ps
+
+module sar_logic_tb;
+
+    localparam real PERIOD = 40.0;
+    localparam real VTH    = 1.06;
+    localparam real LSB    = 0.8 / 1024.0;
+    localparam int  PLANNED_CHECKS = 33;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       row_start = 1'b0;
+    logic       cmp = 1'b0;
+    logic       sample;
+    logic       eq;
+    logic [9:0] up;
+    logic [9:0] dn;
+    logic [9:0] dcds;
+    logic       valid;
+
+    int  checks = 0;
+    int  failures = 0;
+    int  overlaps = 0;
+    int  valid_pulses = 0;
+    real vin = 1.1;
+    real held = 0.0;
+    real top;
+
+    sar_logic dut (.*);
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // ideal dac and comparator
+    function automatic real plate_sum(input logic [9:0] up_bits, input logic [9:0] dn_bits);
+        real sum = 0.0;
+        for (int i = 0; i < 10; i++)
+            sum += (2.0 ** (i - 1)) * LSB * (real'(up_bits[i]) - real'(dn_bits[i]));
+        return sum;
+    endfunction
+
+    always @* begin
+        if (sample)
+            held = vin - plate_sum(up, dn);
+        top = held + plate_sum(up, dn);
+    end
+
+    always @(posedge clk)
+        cmp <= #2 top > VTH;
+
+    // monitors
+    always @(up or dn)
+        if ((up & dn) != 10'd0)
+            overlaps++;
+
+    always @(posedge valid)
+        valid_pulses++;
+
+    task automatic check(input logic pass, input string what);
+        checks++;
+        if (!pass) begin
+            failures++;
+            $display("FAIL %s at %.1f ns", what, $realtime);
+        end
+    endtask
+
+    // Reference transfer of the ideal column, with the first residue carried
+    // into the second conversion.
+    function automatic int expected_code(input real vrst, input real vsig);
+        real x1 = (vrst - VTH) / LSB;
+        real residue;
+        int  code;
+        if (x1 <= 0.0)
+            return 1023;
+        residue = x1 + 511.5 - $floor(x1 + 512.0);
+        code = int'($floor((vrst - vsig) / LSB - residue));
+        if (code < 0)
+            code = 0;
+        if (code > 1023)
+            code = 1023;
+        return code;
+    endfunction
+
+    task automatic launch_row;
+        @(negedge clk);
+        #10 row_start = 1'b1;
+        @(posedge clk);
+        #1 row_start = 1'b0;
+    endtask
+
+    // Runs one row from its c0 edge and returns the code. VSIG is applied
+    // after the reset level has been held, as the pixel does.
+    task automatic convert(input real vrst, input real vsig, output logic [9:0] code,
+                           output real valid_delay);
+        real start;
+        vin = vrst;
+        launch_row();
+        start = $realtime - 1.0;
+        repeat (4) @(posedge clk);
+        vin = vsig;
+        @(posedge valid);
+        valid_delay = $realtime - start;
+        code = dcds;
+        vin = vrst;
+    endtask
+
+    task automatic check_code(input real vrst, input real vsig, input string what);
+        logic [9:0] code;
+        real        valid_delay;
+        int         expected;
+        expected = expected_code(vrst, vsig);
+        convert(vrst, vsig, code, valid_delay);
+        $display("%-24s vrst %.4f vsig %.4f dcds %4d expected %4d", what, vrst, vsig, code, expected);
+        check(code == expected, what);
+    endtask
+
+    // Compares sample, eq and the plate activity with the row table at the
+    // middle of each high and low phase of c0 to c24.
+    task automatic check_schedule;
+        int errors = 0;
+        logic want_sample, want_eq, want_plates;
+        vin = 1.25;
+        launch_row();
+        for (int n = 0; n <= 24; n++) begin
+            if (n > 0)
+                @(posedge clk);
+            #10;
+            want_sample = n <= 1 || (n >= 12 && n <= 13);
+            want_eq     = n <= 1 || (n >= 12 && n <= 14);
+            want_plates = n >= 3 && n <= 14 || n >= 16;
+            if (sample !== want_sample || eq !== want_eq || ((up | dn) != 10'd0) !== want_plates)
+                errors++;
+            #20;
+            want_sample = n == 0 || (n >= 11 && n <= 13) || n == 24;
+            want_eq     = n == 0 || (n >= 11 && n <= 13) || n == 24;
+            want_plates = n >= 2 && n <= 13 || (n >= 15 && n <= 23);
+            if (sample !== want_sample || eq !== want_eq || ((up | dn) != 10'd0) !== want_plates)
+                errors++;
+        end
+        check(errors == 0, "row schedule");
+        check(valid === 1'b1, "valid after c24");
+        @(negedge clk);
+        #1 check(valid === 1'b0, "valid one cycle");
+    endtask
+
+    // Icarus 13 misreads $isunknown of a concatenation wider than 32 bits, so
+    // the outputs are gathered into one vector first.
+    task automatic check_reset_state(input string what);
+        logic [32:0] outputs;
+        outputs = {sample, eq, up, dn, dcds, valid};
+        check(!$isunknown(outputs), {what, " known"});
+        check(sample === 1'b1 && eq === 1'b1 && up === 10'd0 && dn === 10'd0
+              && dcds === 10'd0 && valid === 1'b0, {what, " values"});
+    endtask
+
+    initial begin
+        logic [9:0] code;
+        real        valid_delay;
+        int         pulses;
+
+        // reset
+        #1 rst_n = 1'b0;
+        #4 check_reset_state("reset");
+        #30 rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        check(valid_pulses == 0, "idle without row_start");
+
+        // known codes
+        check_code(1.1, 1.1, "dark at 1.1 V");
+        check_code(1.4, 1.4, "dark at 1.4 V");
+        check_code(1.1, 1.1 - 8.5 * LSB, "8 LSB at 1.1 V");
+        check_code(1.4, 1.4 - 8.5 * LSB, "8 LSB at 1.4 V");
+        check_code(1.4, 1.4 - 341.5 * LSB, "alternate bits 341");
+        check_code(1.4, 1.4 - 682.5 * LSB, "alternate bits 682");
+        check_code(1.4, 0.65, "0.75 V at 1.4 V");
+        check_code(1.1, 1.2, "negative dV clips to 0");
+        check_code(1.4, 0.55, "full scale clips to 1023");
+        check_code(1.0, 0.8, "reset below threshold");
+        check_code(1.05, 1.05, "dark below threshold");
+        check(expected_code(1.0, 0.8) == 1023, "forced code reference");
+
+        // row timing
+        convert(1.3, 1.0, code, valid_delay);
+        $display("valid_delay_ns = %.1f", valid_delay);
+        check(valid_delay > 979.5 && valid_delay < 980.5, "c0 to valid");
+        check(dcds == expected_code(1.3, 1.0), "timed row code");
+        repeat (2) @(posedge clk);
+        check_schedule();
+
+        // row_start in mid-row
+        fork
+            convert(1.4, 1.2, code, valid_delay);
+            begin
+                repeat (7) @(posedge clk);
+                #30 row_start = 1'b1;
+                @(posedge clk);
+                #1 row_start = 1'b0;
+            end
+        join
+        check(code == expected_code(1.4, 1.2), "mid-row start code");
+        check(valid_delay > 979.5 && valid_delay < 980.5, "mid-row start timing");
+        pulses = valid_pulses;
+        repeat (30) @(posedge clk);
+        check(valid_pulses == pulses, "mid-row start ignored");
+
+        // back-to-back rows, next row_start in c24
+        vin = 1.2;
+        launch_row();
+        repeat (24) @(posedge clk);
+        @(posedge valid);
+        valid_delay = $realtime;
+        check(dcds == expected_code(1.2, 1.2), "first of two rows");
+        #10 row_start = 1'b1;
+        @(posedge clk);
+        #1 row_start = 1'b0;
+        @(posedge valid);
+        valid_delay = $realtime - valid_delay;
+        check(valid_delay > 999.0 && valid_delay < 1001.0, "rows every 25 cycles");
+        check(dcds == expected_code(1.2, 1.2), "second of two rows");
+        repeat (30) @(posedge clk);
+
+        // rst_n asserted in mid-row
+        vin = 1.35;
+        launch_row();
+        repeat (16) @(posedge clk);
+        #25 rst_n = 1'b0;
+        #1 check_reset_state("mid-row reset");
+        #40 rst_n = 1'b1;
+        pulses = valid_pulses;
+        repeat (30) @(posedge clk);
+        check(valid_pulses == pulses, "idle after mid-row reset");
+        check_code(1.35, 1.35 - 100.5 * LSB, "row after mid-row reset");
+        check_code(1.2, 1.2 - 50.5 * LSB, "second row after reset");
+
+        // plate overlap and totals
+        check(overlaps == 0, "up and dn never both high");
+        check(valid_pulses == 18, "valid pulse count");
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        // A failed check is reported and listed, not fatal. Running fewer checks
+        // than planned is fatal, because then the bench itself broke.
+        if (checks != PLANNED_CHECKS)
+            $fatal(1, "ran %0d checks of %0d planned", checks, PLANNED_CHECKS);
+        $finish;
+    end
+
+    initial begin
+        #200000;
+        $fatal(1, "testbench timed out after %0d checks", checks);
+    end
+
+endmodule

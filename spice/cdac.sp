@@ -1,0 +1,110 @@
+* 5+5 split capacitor DAC with bridge trim bank
+
+.subckt cdac TOP TOPL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 T3 T2 T1 T0 VSSA
+
+* msb array on TOP, 16 8 4 2 1 units
+* 4.1 um square unit: 36 fF nominal, 31 fF at cap low keeps alpha >= 0.97
+xc9a TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9b TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9c TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9d TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9e TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9f TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9g TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9h TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9i TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9j TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9k TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9l TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9m TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9n TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9o TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc9p TOP B9 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8a TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8b TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8c TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8d TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8e TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8f TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8g TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc8h TOP B8 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc7a TOP B7 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc7b TOP B7 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc7c TOP B7 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc7d TOP B7 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc6a TOP B6 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc6b TOP B6 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc5a TOP B5 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+
+* lsb array on TOPL, 16 8 4 2 1 units
+xc4a TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4b TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4c TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4d TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4e TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4f TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4g TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4h TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4i TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4j TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4k TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4l TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4m TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4n TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4o TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc4p TOPL B4 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3a TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3b TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3c TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3d TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3e TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3f TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3g TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc3h TOPL B3 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc2a TOPL B2 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc2b TOPL B2 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc2c TOPL B2 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc2d TOPL B2 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc1a TOPL B1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc1b TOPL B1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xc0a TOPL B0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+
+* bridge, one unit plus 1 um square (2.6 fF) for 1.07 unit
+xcba TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xcbb TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+
+* termination, 3.1 um square (21 fF) puts the carry zero at trim code 8
+xcterm TOPL VSSA sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+
+* trim bank, 1.58 um square unit (6.0 fF): 0.16 lsb of carry step a code
+xct0a TOPL T0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct1a TOPL T1 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct1b TOPL T1 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct2a TOPL T2 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct2b TOPL T2 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct2c TOPL T2 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct2d TOPL T2 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3a TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3b TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3c TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3d TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3e TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3f TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3g TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xct3h TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+
+* estimated wire loads until the array is drawn
+cwtop TOP VSSA 16f
+cwtopl TOPL VSSA 10f
+cw9 B9 VSSA 5f
+cw8 B8 VSSA 5f
+cw7 B7 VSSA 5f
+cw6 B6 VSSA 5f
+cw5 B5 VSSA 5f
+cw4 B4 VSSA 5f
+cw3 B3 VSSA 5f
+cw2 B2 VSSA 5f
+cw1 B1 VSSA 5f
+cw0 B0 VSSA 5f
+
+.ends cdac

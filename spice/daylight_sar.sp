@@ -1,0 +1,102 @@
+* daylight_sar analog top
+
+.subckt daylight_sar VDDA VSSA VDDD VSSD VIN VREFP VCM VREFN VTH IBIAS CLK RST_N ROW_START
++ TRIM3 TRIM2 TRIM1 TRIM0
++ DCDS9 DCDS8 DCDS7 DCDS6 DCDS5 DCDS4 DCDS3 DCDS2 DCDS1 DCDS0 VALID
+
+* logic
+xlogic CLK RST_N ROW_START cmp sample_l eq_l
++ up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ DCDS9 DCDS8 DCDS7 DCDS6 DCDS5 DCDS4 DCDS3 DCDS2 DCDS1 DCDS0 VALID VDDD VSSD sar_logic
+
+* control buffers, non-inverting
+* up and dn go straight to the switch drivers, whose own gates buffer them
+xbufs sample_l sample VDDA VSSA bufstrong
+* clock and reset into the analog domain
+xbufclk CLK clk_a VDDA VSSA bufweak
+xbufrst RST_N rst_a VDDA VSSA bufweak
+
+* latch clock, held low while RST_N is low
+xlclk clk_a rst_a latch_clkb VDDA VSSA nand2
+xlclkinv latch_clkb latch_clk VDDA VSSA invstrong
+
+* The preamplifier is also equalised for a few ns after every falling CLK edge,
+* while the plate of the decided bit moves, so the step can't carry into the next
+* decision.
+xdly1 clk_a clkd1 VDDA VSSA invslow
+xdly2 clkd1 clkd2 VDDA VSSA invslow
+xdly3 clkd2 clkd3 VDDA VSSA invslow
+xpulse clk_a clkd3 eq_pulse VDDA VSSA nor2
+xeqor eq_pulse eq_l eqb VDDA VSSA nor2
+xeqinv eqb eq VDDA VSSA invweak
+
+* sampler, array and switches
+xsampler VIN VCM top topl sample VDDA VSSA sampler
+xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 t3 t2 t1 t0 VSSA cdac
+xtrim TRIM3 TRIM2 TRIM1 TRIM0 t3 t2 t1 t0 sample VCM VDDA VSSA trimsw
+xsw9 up9 dn9 b9 VREFP VCM VREFN VDDA VSSA refsw
+xsw8 up8 dn8 b8 VREFP VCM VREFN VDDA VSSA refsw
+xsw7 up7 dn7 b7 VREFP VCM VREFN VDDA VSSA refsw
+xsw6 up6 dn6 b6 VREFP VCM VREFN VDDA VSSA refsw
+xsw5 up5 dn5 b5 VREFP VCM VREFN VDDA VSSA refsw
+xsw4 up4 dn4 b4 VREFP VCM VREFN VDDA VSSA refsw
+xsw3 up3 dn3 b3 VREFP VCM VREFN VDDA VSSA refsw
+xsw2 up2 dn2 b2 VREFP VCM VREFN VDDA VSSA refsw
+xsw1 up1 dn1 b1 VREFP VCM VREFN VDDA VSSA refsw
+xsw0 up0 dn0 b0 VREFP VCM VREFN VDDA VSSA refsw
+
+* comparator
+xbias IBIAS vbn vbc VDDA VSSA bias
+xpreamp top VTH outp outn eq vbn vbc VDDA VSSA preamp
+xlatch outp outn latch_clk cmp cmpb VDDA VSSA latch
+* wire to the logic
+ccmp cmp VSSA 5f
+
+.ends daylight_sar
+
+* control gates of the top
+
+.subckt invweak A Y VDD VSS
+* 1/0.15 and 2/0.15: drives the gates of one refsw driver in 0.1 ns
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends invweak
+
+.subckt invstrong A Y VDD VSS
+* 3/0.15 and 6/0.15: the latch clock and the sampler gates, about 30 fF each
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends invstrong
+
+.subckt invslow A Y VDD VSS
+* 0.42/2 and 0.84/2: about 1 ns a stage, three stages set the equaliser pulse
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends invslow
+
+.subckt nand2 A B Y VDD VSS
+* 1/0.15 pfets, 1/0.15 stacked nfets
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna Y A mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends nand2
+
+.subckt nor2 A B Y VDD VSS
+* 2/0.15 stacked pfets, 0.5/0.15 nfets
+xmpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends nor2
+
+.subckt bufweak A Y VDD VSS
+xfirst A mid VDD VSS invweak
+xsecond mid Y VDD VSS invweak
+.ends bufweak
+
+.subckt bufstrong A Y VDD VSS
+xfirst A mid VDD VSS invweak
+xsecond mid Y VDD VSS invstrong
+.ends bufstrong
