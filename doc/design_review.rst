@@ -52,8 +52,9 @@ The state column says what has been run on the schematic so far.
        LSB between the two samples.
      - R_on relaxed to 4 kOhm, injection gain at most 0.5 %, nonlinearity at most
        0.3 LSB, at most 5 fF on TOP.
-     - sampler bench at (1.1, 0.3), (1.4, 0.6) and (1.25, 1.15) V. Run at every corner;
-       R_on misses at ss_cold (C2) and the nonlinearity at ff_hot.
+     - sampler bench at (1.1, 0.3), (1.4, 0.6) and (1.25, 1.15) V, with the project's
+       rows on R_on, injection gain and nonlinearity and the load on TOP at every corner.
+       R_on and the load miss at ss_cold (C2), the nonlinearity at ff_hot.
    * - R6
      - serious
      - The ideal dark result clips to 0, so a low black level could never fail the
@@ -95,15 +96,15 @@ The state column says what has been run on the schematic so far.
        when TOPL falls at the carry, so its NMOS clamps it and TOP loses about 1 LSB.
      - The unselected far plates are precharged to VCM while SAMPLE is high and float
        in conversion. Selected plates stay grounded.
-     - trimsw bench ``top_closure_lsb``. Without the fix 1.11 LSB at tt, with it
-       below 0.001 LSB at tt and ff_hot.
+     - The project's row trim_far_plate (trimsw bench). Without the fix 1.11 LSB at
+       tt, with it at most 0.0054 LSB at every corner.
    * - C2
      - serious
      - A plain transmission gate near 1.0 V at ss_cold has both devices in weak
        inversion, so R_on is tens of kOhm at widths that meet 5 fF.
      - A MIM-boosted NMOS gate that tracks the input, to be built with the corners.
-     - sampler ``ron_kohm_max``. Confirmed at ss_cold (58 kOhm at the tt sizes).
-       Listed in signoff/pending.
+     - The project's row sampler_on_resistance. Confirmed at ss_cold (58 kOhm at the
+       tt sizes). Listed in signoff/pending with the rule for the fix.
    * - C3
      - serious
      - An SNDR run with a constant VRST removes the first conversion's quantisation as

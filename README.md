@@ -131,6 +131,11 @@ low and clears DCDS and VALID.
 | up[9:0], dn[9:0] | out | high | plate to VREFP, plate to VREFN |
 | dcds[9:0], valid | out | valid high | result of the row |
 
+`make test-rtl` runs a testbench of the RTL around an ideal DAC and comparator: 33
+checks of codes, the row schedule, mid-row ROW_START and RST_N, and back-to-back rows.
+A failed check is printed and listed, and the run fails only when fewer checks ran than
+were planned.
+
 In ngspice the RTL runs under Icarus through d_cosim, with bridges of 100 ps edges and
 a 0.5 ns output delay that stands in for the hardened logic's clock to output delay.
 The wrapper has one input vector and two output vectors (controls and code), because
