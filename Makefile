@@ -8,7 +8,7 @@ RTL := rtl/sar_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test-rtl channel test clean
+.PHONY: all rtl synth test-rtl channel dark-vcm-high test clean
 
 all: rtl
 
@@ -37,6 +37,12 @@ test-rtl: build/rtl/sar_logic_tb.vvp
 channel: rtl
 	$(SIGNOFF) sim signoff/daylight_sar.toml channel --corner tt
 	@grep "^row " build/signoff/daylight_sar.sim.channel/spec/channel/tt/run.log
+
+# VCM 2 mV above the references' midpoint must fail dark_level; a recorded run, not in CI
+dark-vcm-high: rtl
+	-$(SIGNOFF) sim signoff/daylight_sar.toml channel --corner tt --at vcm_offset=0.002 \
+	  --out build/dark_vcm_high
+	@grep -E "^row |dcds_dark_lsb" build/dark_vcm_high/spec/channel/*/run.log
 
 test: rtl synth test-rtl
 	./scripts/run_signoff $(CONFIGS)

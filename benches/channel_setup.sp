@@ -6,7 +6,9 @@ rdda vdda_src vdda 0.5
 vddd vddd 0 {vddd}
 vrp vrp_src 0 {vrefp}
 rrp vrp_src vrp 10
-vcms vcm_src 0 {vcm}
+* vcm_offset moves VCM alone, away from the midpoint of the references
+.param vcm_offset=0
+vcms vcm_src 0 {vcm+vcm_offset}
 rcm vcm_src vcm 10
 vrn vrn_src 0 {vrefn}
 rrn vrn_src vrn 10

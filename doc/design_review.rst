@@ -61,7 +61,9 @@ The state column says what has been run on the schematic so far.
        dark row.
      - ``dcds_dark_lsb`` is the signed worst of DCDS at dark and DCDS - 7.5 at dV = 8
        LSB, at both reset levels.
-     - channel bench. A run with VCM 2 mV high has not been made yet.
+     - channel bench. ``make dark-vcm-high`` runs it at tt with VCM 2 mV above the
+       references' midpoint: the dark rows read 0 and 0, the 8 LSB rows 5 and 5, and
+       ``dcds_dark_lsb`` is -2.5 LSB, so dark_level fails as it must.
    * - R7
      - serious
      - One ngspice run a column cost 51 minutes a model run.

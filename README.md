@@ -75,6 +75,9 @@ Two commands set the project up and run it on a machine with the tools of its im
     make channel     # the channel at typical, 25 MHz, pixel to code: prints the codes
     .ci/run          # installs the packages, builds, and runs the tests (make test)
 
+`make dark-vcm-high` is a recorded run outside CI: the channel at tt with VCM 2 mV above
+the midpoint of the references, which must fail dark_level (it reads -2.5 LSB).
+
 `make test` builds the logic for ngspice's Icarus interface, checks its synthesis,
 runs the logic testbench, then runs `signoff run` on each configuration in signoff/ and
 prints signoff/pending. The project needs `signoff`, the sign-off command of the
