@@ -30,8 +30,7 @@ synth: $(RTL)
 	@grep -A30 "Printing statistics" build/synth/yosys.log | grep -E "cells|DFF" | head -5
 
 test-rtl: build/rtl/sar_logic_tb.vvp
-	$(VVP) -n $< | tee build/rtl/sar_logic_tb.log
-	@grep -q "^checks = " build/rtl/sar_logic_tb.log
+	set -o pipefail; $(VVP) -n $< | tee build/rtl/sar_logic_tb.log
 
 # one channel run at typical, with its codes
 channel: rtl

@@ -11,12 +11,7 @@ daylight-sar channel at 25 MHz, pixel to code
 .include spice/daylight_sar.sp
 .include benches/pixel.sp
 .param vdd=1.8 vddd=1.8
-
-* operating point
-* alpha is the conversion gain of the schematic at tt, printed by this deck
-.param alpha=0.9713
-.param vcm=0.9 vth=1.06 lsb=0.78125m
-.param vrefp={vcm+0.4/alpha} vrefn={vcm-0.4/alpha}
+.param period=40e-9
 
 .include benches/channel_setup.sp
 
@@ -27,39 +22,38 @@ vtarget target 0 pwl(0 1.1 730n 1.1 732n 1.4 1730n 1.4 1732n 1.1
 + 5210n 1.1 5212n 0.7 5730n 0.7 5732n 1.1 6210n 1.1 6212n 0.35
 + 6730n 0.35 6732n 1.4 7210n 1.4 7212n 1.3 7730n 1.3 7732n 1.4
 + 8210n 1.4 8212n 1.0 8730n 1.0 8732n 1.4 9210n 1.4 9212n 0.65)
-* clock, reset and row start
-* CLK rises at 10 ns and every 40 ns after. ROW_START is launched 1 ns after the falling
-* edge of c24, as a row generator clocked on that edge would, and the first row's
-* start is already high at power-up.
-vclk clk_src 0 pulse(0 {vddd} 9.9n 0.2n 0.2n 19.8n 40n)
-xclk clk_src clk vddd 0 pin_driver
-vrst rst_src 0 pwl(0 0 5n 0 5.2n {vddd})
-xrst rst_src rst_n vddd 0 pin_driver
-vrow1 row_a row_b pwl(0 {vddd} 30.9n {vddd} 31.1n 0)
-vrow2 row_b 0 pulse(0 {vddd} 990.9n 0.2n 0.2n 39.8n 1u)
-xrow row_a row_start vddd 0 pin_driver
 
 .control
 set num_threads=1
 * xspice cuts trtol to 1, which triples the time points for no gain in accuracy here
 option klu xtrtol=7
 tran 0.1n 10u 0 1n
-let vh = v(vddd)[0] / 2
+let vdd_logic = v(vddd)[0]
+let vh = vdd_logic / 2
 let lsb = 0.78125e-3
+
+* A failed measure keeps its old value, so each one starts from an impossible value
+* and any row that keeps it, or reads a logic level between the rails, voids the run.
+let run_ok = 1
 
 * conversion gain from the first MSB step, c2 of row 0
 meas tran top_before find v(xdut.top) at=109n
 meas tran top_after find v(xdut.top) at=128n
 meas tran msb_before find v(xdut.b9) at=109n
 meas tran msb_after find v(xdut.b9) at=128n
-let alpha_meas = 2 * (top_after - top_before) / (msb_after - msb_before)
+let msb_step = msb_after - msb_before
+if abs(msb_step) < 0.2
+  echo "channel: the MSB plate did not move in c2 of the first row"
+  let run_ok = 0
+  let msb_step = 1
+end
+let alpha_meas = 2 * (top_after - top_before) / msb_step
 echo "alpha = $&alpha_meas"
 
 * each row's code, input and internal levels
 let code = 0 * vector(10)
 let conv1_end = 0 * vector(10)
 let sig_error = 0 * vector(10)
-let valid_ok = 1
 let r = 0
 while r < 10
   let t0 = 10e-9 + r * 1e-6
@@ -71,15 +65,24 @@ while r < 10
   end
   let tsig = t0 + 459e-9
   let topen = t0 + 559.5e-9
+  let valid_at = -1
   meas tran valid_at find v(valid) at=$&tvalid
-  if valid_at < vh
-    let valid_ok = 0
+  if valid_at < 0.8 * vdd_logic
+    echo "channel: row $&r gave no VALID"
+    let run_ok = 0
   end
   let this_code = 0
   let bit_index = 0
   while bit_index < 10
-    meas tran bit find v(dcds$&bit_index) at=$&tcode
-    let this_code = this_code + (bit gt vh) * 2^bit_index
+    let level = -1
+    meas tran level find v(dcds$&bit_index) at=$&tcode
+    if abs(level) > 0.2 * vdd_logic
+      if abs(level - vdd_logic) > 0.2 * vdd_logic
+        echo "channel: row $&r, DCDS bit $&bit_index at $&level V is no logic level"
+        let run_ok = 0
+      end
+    end
+    let this_code = this_code + (level gt vh) * 2^bit_index
     let bit_index = bit_index + 1
   end
   let code[r] = this_code
@@ -101,8 +104,14 @@ let t_cds = 0
 let k = 1
 while k < 10
   let next = k + 1
+  let t_start = -1
+  let t_valid = -1
   meas tran t_start when v(row_start)=$&vh rise=$&k
   meas tran t_valid when v(valid)=$&vh rise=$&next
+  if t_start < 0 or t_valid < 0
+    echo "channel: no ROW_START or VALID edge for row $&k"
+    let run_ok = 0
+  end
   let this_t = t_valid - t_start
   if this_t > t_cds
     let t_cds = this_t
@@ -165,7 +174,7 @@ let p_analog = -idda * v(vdda_src)[0] * 1e6
 meas tran topl_low min v(xdut.topl) from=20n to=10u
 meas tran topl_high max v(xdut.topl) from=20n to=10u
 
-if valid_ok = 1
+if run_ok = 1
   echo "t_cds_us = $&t_cds_us"
   echo "dcds_dark_lsb = $&dark_worst"
   echo "cds_error_lsb = $&cds_error"
@@ -175,7 +184,7 @@ if valid_ok = 1
   echo "topl_min_v = $&topl_low"
   echo "topl_max_v = $&topl_high"
 else
-  echo "channel: a row gave no VALID, so no figure is printed"
+  echo "channel: the run is void, so no figure is printed"
 end
 .endc
 .end

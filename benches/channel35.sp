@@ -11,11 +11,6 @@ daylight-sar channel at 35 MHz, row time and the forced code
 .include spice/daylight_sar.sp
 .include benches/pixel.sp
 .param vdd=1.8 vddd=1.8
-
-* operating point, as in the 25 MHz channel bench
-.param alpha=0.9713
-.param vcm=0.9 vth=1.06 lsb=0.78125m
-.param vrefp={vcm+0.4/alpha} vrefn={vcm-0.4/alpha}
 .param period=28.5714e-9
 
 .include benches/channel_setup.sp
@@ -27,34 +22,41 @@ vtarget target 0 pwl(0 1.25 152.86n 1.25 154.86n 0.85 524.29n 0.85 526.29n 1.0
 + 2295.71n 1.4 2297.71n 0.65 2667.14n 0.65 2669.14n 1.4 3010.00n 1.4 3012.00n 1.3
 + 3381.43n 1.3 3383.43n 1.1 3724.29n 1.1 3726.29n 0.7)
 
-* clock, reset and row start
-* ROW_START is launched 1 ns after the falling edge of c24, and is high at power-up
-* for the first row.
-vclk clk_src 0 pulse(0 {vddd} 9.9n 0.2n 0.2n {period/2-0.2e-9} {period})
-xclk clk_src clk vddd 0 pin_driver
-vrst rst_src 0 pwl(0 0 5n 0 5.2n {vddd})
-xrst rst_src rst_n vddd 0 pin_driver
-vrow1 row_a row_b pwl(0 {vddd} 25.19n {vddd} 25.39n 0)
-vrow2 row_b 0 pulse(0 {vddd} 710.8n 0.2n 0.2n {period-0.2e-9} {25*period})
-xrow row_a row_start vddd 0 pin_driver
-
 .control
 set num_threads=1
 * xspice cuts trtol to 1, which triples the time points for no gain in accuracy here
 option klu xtrtol=7
 tran 0.1n 4.3u 0 1n
-let vh = v(vddd)[0] / 2
-let row_period = 25 * 28.5714e-9
+let vdd_logic = v(vddd)[0]
+let vh = vdd_logic / 2
+let period = 28.5714e-9
 
-* codes, read half a cycle after VALID rises
+* A failed measure keeps its old value, so each one starts from an impossible value
+* and any row that keeps it, or reads a logic level between the rails, voids the run.
+let run_ok = 1
+
+* codes, read 5 ns after VALID rises
 let code = 0 * vector(6)
 let r = 0
 while r < 6
-  let tread = 10e-9 + r * row_period + 24.5 * 28.5714e-9 + 5e-9
+  let tread = 10e-9 + (r * 25 + 24.5) * period + 5e-9
+  let valid_at = -1
+  meas tran valid_at find v(valid) at=$&tread
+  if valid_at < 0.8 * vdd_logic
+    echo "channel35: row $&r gave no VALID"
+    let run_ok = 0
+  end
   let value = 0
   let bit_index = 0
   while bit_index < 10
+    let level = -1
     meas tran level find v(dcds$&bit_index) at=$&tread
+    if abs(level) > 0.2 * vdd_logic
+      if abs(level - vdd_logic) > 0.2 * vdd_logic
+        echo "channel35: row $&r, DCDS bit $&bit_index at $&level V is no logic level"
+        let run_ok = 0
+      end
+    end
     let value = value + (level gt vh) * 2^bit_index
     let bit_index = bit_index + 1
   end
@@ -68,8 +70,14 @@ let t_cds = 0
 let k = 1
 while k < 6
   let next = k + 1
+  let t_start = -1
+  let t_valid = -1
   meas tran t_start when v(row_start)=$&vh rise=$&k
   meas tran t_valid when v(valid)=$&vh rise=$&next
+  if t_start < 0 or t_valid < 0
+    echo "channel35: no ROW_START or VALID edge for row $&k"
+    let run_ok = 0
+  end
   let this_t = t_valid - t_start
   if this_t > t_cds
     let t_cds = this_t
@@ -79,7 +87,11 @@ end
 let t_cds_us = t_cds * 1e6
 let forced = code[1]
 
-echo "t_cds_us = $&t_cds_us"
-echo "below_vth_code = $&forced"
+if run_ok = 1
+  echo "t_cds_us = $&t_cds_us"
+  echo "below_vth_code = $&forced"
+else
+  echo "channel35: the run is void, so no figure is printed"
+end
 .endc
 .end

@@ -1,4 +1,22 @@
-* channel bench setup: references, pixel, trim and the macro
+* channel bench setup: operating point, clocks, references, pixel, trim and the macro
+
+* operating point
+* alpha is the conversion gain of the schematic at tt, printed by the channel bench
+.param alpha=0.9713
+.param vcm=0.9 vth=1.06 lsb=0.78125m
+.param vrefp={vcm+0.4/alpha} vrefn={vcm-0.4/alpha}
+
+* clock, reset and row start, from the deck's period
+* CLK rises at 10 ns and every period after. ROW_START is launched 1 ns after the falling
+* edge of c24, as a row generator clocked on that edge would, and the first row's start
+* is already high at power-up.
+vclk clk_src 0 pulse(0 {vddd} 9.9n 0.2n 0.2n {period/2-0.2e-9} {period})
+xclk clk_src clk vddd 0 pin_driver
+vrst rst_src 0 pwl(0 0 5n 0 5.2n {vddd})
+xrst rst_src rst_n vddd 0 pin_driver
+vrow1 row_a row_b pwl(0 {vddd} {10e-9+period/2+0.9e-9} {vddd} {10e-9+period/2+1.1e-9} 0)
+vrow2 row_b 0 pulse(0 {vddd} {10e-9+24.5*period+0.9e-9} 0.2n 0.2n {period-0.2e-9} {25*period})
+xrow row_a row_start vddd 0 pin_driver
 
 * supplies and references
 vdda vdda_src 0 {vdd}

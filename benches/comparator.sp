@@ -67,7 +67,12 @@ meas tran early_q_v find v(q) at=59n
 let false_decision = (first_q_v gt half) + (early_q_v gt half)
 let t_resolve_ns = 1e9*(tq - tclk) + 1000*false_decision
 print false_decision
-print t_resolve_ns
+* With no clock edge or no Q edge the difference means nothing, so no figure is printed.
+if tclk lt 1 and tq lt 1
+  print t_resolve_ns
+else
+  echo "comparator: no clock edge or no Q edge after 55 ns, so no t_resolve_ns"
+end
 
 meas tran top_v find v(top) at=59n
 let overdrive_uv = 1e6*(top_v - 1.06)

@@ -22,6 +22,7 @@ xmsink COL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 
 * bench driver for the logic pins, a row generator's output stage
 .subckt pin_driver IN OUT VDD VSS
+* 1/0.15 and 2/0.15: about 0.1 ns edges into a pin and 20 fF of route
 xmp1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

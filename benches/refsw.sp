@@ -51,6 +51,7 @@ let settle = vector(8)
 let toref = vector(8)
 let gap = vector(8)
 
+let gap_ok = 1
 let k = 0
 repeat 8
   let t0 = start[k]
@@ -96,6 +97,10 @@ repeat 8
   let off = vecmax(window*old*time)
   let on = vecmin(time + (1 - window*new))
   let gap[k] = on - off
+  * a path that was never on before the move, or never turns on, gives no gap
+  if vecmax(window*old) < 1 or vecmax(window*new) < 1
+    let gap_ok = 0
+  end
   let k = k + 1
 end
 
@@ -114,7 +119,11 @@ echo "gap by transition (ns): $&gap_ns"
 echo "refsw_settle_ns = $&refsw_settle_ns"
 echo "refsw_settle_ref_ns = $&refsw_settle_ref_ns"
 echo "refsw_settle_vcm_ns = $&refsw_settle_vcm_ns"
-echo "refsw_bbm_ns = $&refsw_bbm_ns"
+if gap_ok = 1
+  echo "refsw_bbm_ns = $&refsw_bbm_ns"
+else
+  echo "refsw: a path did not switch, so no refsw_bbm_ns"
+end
 echo "refsw_vdda_pj = $&refsw_vdda_pj"
 .endc
 .end

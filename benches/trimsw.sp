@@ -46,7 +46,12 @@ let topl_closure_mv = 1000*(topl_back - topl_held)
 let top_closure_lsb = (top_back - top_held)/0.00078125
 echo "topl_swing_mv = $&topl_swing_mv"
 echo "topl_closure_mv = $&topl_closure_mv"
-echo "top_closure_lsb = $&top_closure_lsb"
+* the closure means something only if TOPL really swung down
+if topl_swing_mv < -500
+  echo "top_closure_lsb = $&top_closure_lsb"
+else
+  echo "trimsw: TOPL swung only $&topl_swing_mv mV, so no top_closure_lsb"
+end
 echo "far_plate_min_v = $&t3_min"
 echo "far_plate_max_v = $&t3_max"
 .endc

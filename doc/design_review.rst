@@ -21,8 +21,9 @@ The state column says what has been run on the schematic so far.
        dV = 0.75 V read 53 LSB high. The 0.8 V sine of the SNDR test clipped.
      - 4.1 um unit (31 fF at cap low), at most 30 fF on TOP besides the array,
        references at VCM +/- 0.4 V/alpha with alpha at tt, function rows at 16 LSB.
-     - channel ``cds_error_lsb`` at dV 0.75 V with ``alpha`` printed. Run at tt; the
-       other corners and the model's ``sndr_db`` are open.
+     - channel ``cds_error_lsb`` at dV 0.75 V with ``alpha`` printed, at every corner in
+       CI. alpha is 0.9711 at tt, 0.9747 at ss_cold and 0.9672 at ff_hot, below the
+       plan's 0.97, which is listed. The model's ``sndr_db`` is not built yet.
    * - R2
      - serious
      - Sampling both top nodes put 1.9 pF on the column after the reversal, and the
@@ -31,7 +32,7 @@ The state column says what has been run on the schematic so far.
        closes at the falling edge of c11, for a 100 ns VSIG window. The bench pixel has
        a 4/0.5 follower and a 40 uA sink.
      - channel ``vsig_error_lsb`` (VRST 1.4 V, dV 0.75 V), at most LSB/4 at ss_cold.
-       Run at tt; ss_cold open.
+       0.0001 LSB at tt, -0.086 LSB at ss_cold. The agreement row is not built yet.
    * - R3
      - serious
      - A unit bridge is exact only with 31 units on TOPL, and the trim only adds
@@ -45,7 +46,9 @@ The state column says what has been run on the schematic so far.
      - With TOPL sampled at VIN it reached -0.37 V and +2.11 V and turned on its own
        off switch at ff_hot.
      - TOPL is held at VCM during both samples.
-     - channel ``topl_min_v`` and ``topl_max_v``. Run at tt; ff_hot and ss_cold open.
+     - channel ``topl_min_v`` and ``topl_max_v`` over its ten rows: 0.41 to 1.31 V at
+       tt, 0.39 to 1.33 V at ss_cold, 0.41 to 1.29 V at ff_hot. The two inputs of the
+       failing case are not among the bench's rows.
    * - R5
      - serious
      - R_on of 1 kOhm needed a transmission gate whose injection differed by 50 to 60
@@ -74,19 +77,21 @@ The state column says what has been run on the schematic so far.
      - The sampler opened and the plates returned on one edge in c14.
      - The sampler opens at the rising edge of c14, the plates return at its falling
        edge.
-     - The RTL testbench checks the schedule; channel at ff_hot is open.
+     - The RTL testbench checks the schedule, and the channel bench runs at ff_hot in
+       CI with dV 0.1 and 0.75 V rows (function 6.5 LSB there).
    * - R9
      - minor
      - One inversion on a control signal drove conversion 1 to all ones.
      - A polarity table at the logic boundary. The analog top buffers without
        inversion.
-     - channel ``conv1_top_lsb``, TOP at the end of conversion 1 against VTH. Run at tt.
+     - channel ``conv1_top_lsb``, TOP at the end of conversion 1 against VTH: 1.00 LSB
+       at tt, 1.24 at ss_cold and 1.45 at ff_hot, listed.
    * - R10
      - minor
      - The row time depended on where in the cycle ROW_START arrived.
      - The row starts at the rising edge that samples ROW_START. Benches launch it from
        the clock and time the pin to VALID.
-     - channel and channel35 ``t_cds_us``.
+     - channel and channel35 ``t_cds_us``: 0.9996 us and 0.714 us at every corner.
    * - R11
      - minor
      - A ring of dummies left one active unit a row, about 67 rows.

@@ -58,7 +58,7 @@ ccmp cmp VSSA 5f
 * control gates of the top
 
 .subckt invweak A Y VDD VSS
-* 1/0.15 and 2/0.15: drives the gates of one refsw driver in 0.1 ns
+* 1/0.15 and 2/0.15: about 0.1 ns into the few fF of a gate input or a nand
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends invweak
@@ -76,7 +76,7 @@ xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 p
 .ends invslow
 
 .subckt nand2 A B Y VDD VSS
-* 1/0.15 pfets, 1/0.15 stacked nfets
+* 1/0.15 stacked nfets against 1/0.15 pfets: the stack's pull-down about matches one pfet
 xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmna Y A mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,7 +84,7 @@ xmnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 .ends nand2
 
 .subckt nor2 A B Y VDD VSS
-* 2/0.15 stacked pfets, 0.5/0.15 nfets
+* 2/0.15 stacked pfets against 0.5/0.15 nfets: even edges for the equaliser pulse
 xmpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -92,11 +92,13 @@ xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 .ends nor2
 
 .subckt bufweak A Y VDD VSS
+* two small stages for the clock and reset into the analog domain
 xfirst A mid VDD VSS invweak
 xsecond mid Y VDD VSS invweak
 .ends bufweak
 
 .subckt bufstrong A Y VDD VSS
+* a small stage into a 3/6 stage for the sampler's 9 um of switch gate
 xfirst A mid VDD VSS invweak
 xsecond mid Y VDD VSS invstrong
 .ends bufstrong
