@@ -39,7 +39,7 @@ stands in signoff/pending with its reason.
 | power, channel.p_analog_uw | at most 100 uW at tt | 73.2 | | | met |
 | function_tt, channel.cds_error_lsb | at most 16 LSB at tt | 1.5 | | | met |
 | function, channel.cds_error_lsb | at most 16 LSB | 1.5 | 56.5 | 6.5 | open at ss_cold |
-| row_time_35mhz (stretch), channel35.t_cds_us | at most 0.72 us | 0.7140 | 0.7140 | 0.7140 | met |
+| row_time_35mhz (stretch), channel35.t_cds_us | at most 0.72 us | 0.7139 | 0.7139 | 0.7139 | met |
 | fpn, linearity, missing_codes, sndr, sndr_stretch, agreement | model rows | | | | open, the model is not built |
 | logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | logic rows | | | | open, not built |
 
