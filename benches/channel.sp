@@ -23,11 +23,19 @@ vtarget target 0 pwl(0 1.1 730n 1.1 732n 1.4 1730n 1.4 1732n 1.1
 + 6730n 0.35 6732n 1.4 7210n 1.4 7212n 1.3 7730n 1.3 7732n 1.4
 + 8210n 1.4 8212n 1.0 8730n 1.0 8732n 1.4 9210n 1.4 9212n 0.65)
 
+* accuracy_tight=1 runs the convergence reference of make convergence
+.param accuracy_tight=0
+.csparam tight={accuracy_tight}
+
 .control
 set num_threads=1
-* xspice cuts trtol to 1, which triples the time points for no gain in accuracy here
-option klu xtrtol=7
-tran 0.1n 10u 0 1n
+option klu
+if tight = 1
+  option reltol=1e-4
+  tran 0.05n 10u 0 0.25n
+else
+  tran 0.1n 10u 0 1n
+end
 let vdd_logic = v(vddd)[0]
 let vh = vdd_logic / 2
 let lsb = 0.78125e-3
@@ -36,14 +44,14 @@ let lsb = 0.78125e-3
 * and any row that keeps it, or reads a logic level between the rails, voids the run.
 let run_ok = 1
 
-* conversion gain from the first MSB step, c2 of row 0
-meas tran top_before find v(xdut.top) at=109n
-meas tran top_after find v(xdut.top) at=128n
-meas tran msb_before find v(xdut.b9) at=109n
-meas tran msb_after find v(xdut.b9) at=128n
+* conversion gain from the first MSB step, c1 of row 0
+meas tran top_before find v(xdut.top) at=69n
+meas tran top_after find v(xdut.top) at=88n
+meas tran msb_before find v(xdut.b9) at=69n
+meas tran msb_after find v(xdut.b9) at=88n
 let msb_step = msb_after - msb_before
 if abs(msb_step) < 0.2
-  echo "channel: the MSB plate did not move in c2 of the first row"
+  echo "channel: the MSB plate did not move in c1 of the first row"
   let run_ok = 0
   let msb_step = 1
 end
@@ -54,17 +62,16 @@ echo "alpha = $&alpha_meas"
 let code = 0 * vector(10)
 let conv1_end = 0 * vector(10)
 let sig_error = 0 * vector(10)
+let dv_lsb = 0 * vector(10)
 let r = 0
 while r < 10
   let t0 = 10e-9 + r * 1e-6
-  let tvalid = t0 + 983e-9
-  let tcode = t0 + 985e-9
-  let trst = t0 - 21e-9
-  if r = 0
-    let trst = t0 + 59e-9
-  end
-  let tsig = t0 + 459e-9
-  let topen = t0 + 559.5e-9
+  let tvalid = t0 + 950e-9
+  let tcode = t0 + 955e-9
+  let trst = t0 + 19e-9
+  let tconv1 = t0 + 419e-9
+  let tsig = t0 + 499e-9
+  let topen = t0 + 519.5e-9
   let valid_at = -1
   meas tran valid_at find v(valid) at=$&tvalid
   if valid_at < 0.8 * vdd_logic
@@ -89,8 +96,9 @@ while r < 10
   meas tran vrst_settled find v(vin) at=$&trst
   meas tran vsig_settled find v(vin) at=$&tsig
   meas tran top_open find v(xdut.top) at=$&topen
-  meas tran top_conv1 find v(xdut.top) at=$&tsig
+  meas tran top_conv1 find v(xdut.top) at=$&tconv1
   let this_dv = (vrst_settled - vsig_settled) / lsb
+  let dv_lsb[r] = this_dv
   let this_sig = (top_open - vsig_settled) / lsb
   let sig_error[r] = this_sig
   let this_conv1 = (top_conv1 - v(vth)[0]) / (lsb * alpha_meas)
@@ -153,6 +161,11 @@ while i < 10
   let i = i + 1
 end
 
+* end-to-end gain, codes per LSB of input between dV 0.1 and 0.75 V at both reset levels
+let gain_low = (code[6] - code[4]) / (dv_lsb[6] - dv_lsb[4])
+let gain_high = (code[9] - code[7]) / (dv_lsb[9] - dv_lsb[7])
+let gain_e2e = (gain_low + gain_high) / 2
+
 * conversion 1 ends within an LSB of the threshold
 let conv1_worst = conv1_end[0]
 let i = 1
@@ -180,6 +193,7 @@ if run_ok = 1
   echo "cds_error_lsb = $&cds_error"
   echo "p_analog_uw = $&p_analog"
   echo "vsig_error_lsb = $&vsig_error"
+  echo "gain_e2e = $&gain_e2e"
   echo "conv1_top_lsb = $&conv1_worst"
   echo "topl_min_v = $&topl_low"
   echo "topl_max_v = $&topl_high"

@@ -22,11 +22,19 @@ vtarget target 0 pwl(0 1.25 152.86n 1.25 154.86n 0.85 524.29n 0.85 526.29n 1.0
 + 2295.71n 1.4 2297.71n 0.65 2667.14n 0.65 2669.14n 1.4 3010.00n 1.4 3012.00n 1.3
 + 3381.43n 1.3 3383.43n 1.1 3724.29n 1.1 3726.29n 0.7)
 
+* accuracy_tight=1 runs the convergence reference of make convergence
+.param accuracy_tight=0
+.csparam tight={accuracy_tight}
+
 .control
 set num_threads=1
-* xspice cuts trtol to 1, which triples the time points for no gain in accuracy here
-option klu xtrtol=7
-tran 0.1n 4.3u 0 1n
+option klu
+if tight = 1
+  option reltol=1e-4
+  tran 0.05n 4.3u 0 0.25n
+else
+  tran 0.1n 4.3u 0 1n
+end
 let vdd_logic = v(vddd)[0]
 let vh = vdd_logic / 2
 let period = 28.5714e-9
@@ -39,7 +47,7 @@ let run_ok = 1
 let code = 0 * vector(6)
 let r = 0
 while r < 6
-  let tread = 10e-9 + (r * 25 + 24.5) * period + 5e-9
+  let tread = 10e-9 + (r * 25 + 23.5) * period + 5e-9
   let valid_at = -1
   meas tran valid_at find v(valid) at=$&tread
   if valid_at < 0.8 * vdd_logic

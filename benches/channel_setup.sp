@@ -46,9 +46,10 @@ vsel rowsel 0 3.3
 iref vpix iref 40u
 irefcal vpix irefcal 40u
 xreplica fdcal rowsel colcal vpix irefcal 0 pixel_follower
-* The loop output is bounded to the pixel supply so that the operating point can't
-* settle with the follower cut off and its gate at a huge voltage.
-bservo fdcal 0 v=1.5+1.5*tanh(1e5*(v(target)-v(colcal)))
+* The servo integrates the error on 1 pF with a 1 ns loop time constant and a 100 V/us
+* slew limit. A static servo of high gain was too stiff for a run at tighter tolerance.
+bservo 0 fdcal i=100u*tanh(10*(v(target)-v(colcal)))
+cservo fdcal 0 1p
 .nodeset v(fdcal)=2.0 v(colcal)=1.2
 efd fd_src 0 fdcal 0 1
 rfd fd_src fd 100

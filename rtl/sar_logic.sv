@@ -13,12 +13,14 @@ module sar_logic (
     output logic       valid
 );
 
-    localparam int LAST_CYCLE = 24;
+    localparam int LAST_DECISION = 23;
+    localparam int LAST_CYCLE    = 24;
 
     logic       busy;
     logic [4:0] cycle;
-    logic       vsig_close;
-    logic       track;
+    logic       vcm_return;
+    logic [9:0] up_held;
+    logic [9:0] dn_held;
     logic [9:1] d1;
     logic [9:1] d2;
 
@@ -38,60 +40,69 @@ module sar_logic (
         end
     end
 
-    // The sampler opens at the rising edge of c14, half a cycle before the plates
-    // return, to keep the plate step out of the column.
+    // The plates leave the reversed pattern at the rising edge of c13, a whole
+    // cycle before conversion 2 decides its MSB, and half a cycle after the
+    // sampler has opened so that the step stays out of the column.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            vsig_close <= 1'b0;
+            vcm_return <= 1'b0;
         else
-            vsig_close <= busy && cycle == 5'd13;
+            vcm_return <= busy && cycle == 5'd12;
     end
 
-    assign sample = track && !vsig_close;
-    assign eq     = track;
+    assign up = vcm_return ? 10'd0 : up_held;
+    assign dn = vcm_return ? 10'd0 : dn_held;
 
     // sampler and equaliser
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            track <= 1'b1;
-        else if (busy && (cycle == 5'd1 || cycle == 5'd14))
-            track <= 1'b0;
-        else if (busy && (cycle == 5'd11 || cycle == LAST_CYCLE))
-            track <= 1'b1;
+        if (!rst_n) begin
+            sample <= 1'b1;
+            eq     <= 1'b1;
+        end else if (busy) begin
+            if (cycle == 5'd0 || cycle == 5'd12)
+                sample <= 1'b0;
+            else if (cycle == 5'd10 || cycle == LAST_DECISION)
+                sample <= 1'b1;
+
+            if (cycle == 5'd0 || cycle == 5'd13)
+                eq <= 1'b0;
+            else if (cycle == 5'd10 || cycle == LAST_DECISION)
+                eq <= 1'b1;
+        end
     end
 
     // decisions and plates
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            d1 <= 9'd0;
-            d2 <= 9'd0;
-            up <= 10'd0;
-            dn <= 10'd0;
+            d1      <= 9'd0;
+            d2      <= 9'd0;
+            up_held <= 10'd0;
+            dn_held <= 10'd0;
         end else if (busy) begin
             for (int i = 0; i < 10; i++) begin
-                if (cycle == 11 - i || cycle == 24 - i) begin
-                    up[i] <= !cmp;
-                    dn[i] <= cmp;
+                if (cycle == 10 - i || cycle == LAST_DECISION - i) begin
+                    up_held[i] <= !cmp;
+                    dn_held[i] <= cmp;
                 end
             end
 
             // bit 0 of each conversion is used straight from cmp
             for (int i = 1; i < 10; i++) begin
-                if (cycle == 11 - i)
+                if (cycle == 10 - i)
                     d1[i] <= cmp;
-                if (cycle == 24 - i)
+                if (cycle == LAST_DECISION - i)
                     d2[i] <= cmp;
             end
 
             // reversal after the last reset decision
-            if (cycle == 5'd11) begin
-                up <= {1'b0, d1[8:1], cmp};
-                dn <= {1'b1, ~d1[8:1], !cmp};
+            if (cycle == 5'd10) begin
+                up_held <= {1'b0, d1[8:1], cmp};
+                dn_held <= {1'b1, ~d1[8:1], !cmp};
             end
 
-            if (cycle == 5'd14 || cycle == LAST_CYCLE) begin
-                up <= 10'd0;
-                dn <= 10'd0;
+            if (cycle == 5'd13 || cycle == LAST_DECISION) begin
+                up_held <= 10'd0;
+                dn_held <= 10'd0;
             end
         end
     end
@@ -102,8 +113,8 @@ module sar_logic (
             dcds  <= 10'd0;
             valid <= 1'b0;
         end else begin
-            valid <= busy && cycle == LAST_CYCLE;
-            if (busy && cycle == LAST_CYCLE)
+            valid <= busy && cycle == LAST_DECISION;
+            if (busy && cycle == LAST_DECISION)
                 dcds <= d1[9] ? ~{d2[9:1], cmp} : 10'h3ff;
         end
     end

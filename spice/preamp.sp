@@ -1,37 +1,46 @@
 * preamplifier ahead of the latch
 
+
 .subckt preamp INP INN OUTP OUTN EQ VBN VBC VDDA VSSA
 
+
 * input pair
-* 6/0.25: near weak inversion at 12.5 uA a side, and 8 fF of charge-sharing load on TOP
-* from 0.63 to 1.45 V, which is the figure that sets alpha
-xm1 OUTN INP tail VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 OUTP INN tail VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 16/0.5: near weak inversion at 15 uA a side. The area holds flicker noise to about
+* half of the total, at the cost of 29 fF of charge-sharing load on TOP from 0.63 to
+* 1.45 V, which lowers alpha but not the dark level.
+xm1 OUTN INP tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2 OUTP INN tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 
 * diode loads
-* 1.5/0.15: the short pfet has the lower threshold, so the outputs stay near 0.75 V at
+* 1.8/0.15: the short pfet has the lower threshold, so the outputs stay near 0.75 V at
 * ss_cold, where the latch input pair still conducts
-xm3 OUTN OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4 OUTP OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3 OUTN OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm4 OUTP OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
 
 * cross-coupled loads
-* 1.1/0.15 cancels most of the diode conductance for a gain of 6.4 to 7.6, with the loop
-* gain held under one against mismatch
-xm5 OUTN OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm6 OUTP OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* 1.32/0.15 cancels most of the diode conductance for a gain of 6.6 to 8.0, with the
+* loop gain held under one against mismatch
+xm5 OUTN OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
+xm6 OUTP OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 
-* tail, five units of the bias reference
-* 4/0.5 cascode and 1/2 mirror, as in the bias, 25 uA
+
+* tail, six units of the bias reference
+* 4/0.5 cascode and 1/2 mirror, as in the bias, 30 uA
 xc1 tail VBC mid VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2 tail VBC mid VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc3 tail VBC mid VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc4 tail VBC mid VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc5 tail VBC mid VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc6 tail VBC mid VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt3 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt4 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt5 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt6 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 
 * output equaliser
 * 0.42/0.15 and 0.84/0.15: minimum inverter for the pfet gate
@@ -42,9 +51,13 @@ xip eqb EQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xen OUTP EQ OUTN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xep OUTP eqb OUTN VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+
 * bandwidth limit
-* 12/12: about 300 fF a side, a 6 ns time constant that still settles in the 17 ns window
-xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 17/17: about 600 fF a side, which halves the thermal noise bandwidth, with a time
+* constant near 10 ns that still gives most of the gain in the 17 ns window
+xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
 
 .ends preamp
+

@@ -16,9 +16,13 @@ acore [d_cmp d_row_start d_rst_n d_clk]
 + d_up8 d_up7 d_up6 d_up5 d_up4 d_up3 d_up2 d_up1 d_up0 d_eq d_sample
 + d_valid d_dcds9 d_dcds8 d_dcds7 d_dcds6 d_dcds5 d_dcds4 d_dcds3
 + d_dcds2 d_dcds1 d_dcds0] logic_core
-* 0.5 ns stands for the clock to output delay of the hardened logic at tt, which the
-* model's 1 ns default overstates
-.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=0.5n
+* Clock pin to output of a negative-edge flop behind a clock buffer, with a buf_2 into
+* 20 fF, from the kit's Liberty: 0.70 ns at tt_025C_1v80, 1.43 ns at ss_n40C_1v60 and
+* 0.47 ns at ff_100C_1v95. The corner is told by the logic supply, and a supply under
+* 1.75 V takes the slow figure, which the crossings at 1.71 V share.
+.param logic_delay={vddd < 1.75 ? 1.43e-9 : (vddd < 1.85 ? 0.70e-9 : 0.47e-9)}
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"]
++ delay={logic_delay}
 
 aout [d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_up9
 + d_up8 d_up7 d_up6 d_up5 d_up4 d_up3 d_up2 d_up1 d_up0 d_eq d_sample

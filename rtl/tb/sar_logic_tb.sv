@@ -5,7 +5,7 @@ module sar_logic_tb;
     localparam real PERIOD = 40.0;
     localparam real VTH    = 1.06;
     localparam real LSB    = 0.8 / 1024.0;
-    localparam int  PLANNED_CHECKS = 33;
+    localparam int  PLANNED_CHECKS = 31;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -113,33 +113,34 @@ module sar_logic_tb;
         check(code == expected, what);
     endtask
 
-    // Compares sample, eq and the plate activity with the row table at the
-    // middle of each high and low phase of c0 to c24.
+    // Compares sample, eq, the plate activity and valid with the row table at
+    // the middle of each high and low phase of c0 to c24.
     task automatic check_schedule;
         int errors = 0;
-        logic want_sample, want_eq, want_plates;
+        logic want_sample, want_eq, want_plates, want_valid;
         vin = 1.25;
         launch_row();
         for (int n = 0; n <= 24; n++) begin
             if (n > 0)
                 @(posedge clk);
             #10;
-            want_sample = n <= 1 || (n >= 12 && n <= 13);
-            want_eq     = n <= 1 || (n >= 12 && n <= 14);
-            want_plates = n >= 3 && n <= 14 || n >= 16;
-            if (sample !== want_sample || eq !== want_eq || ((up | dn) != 10'd0) !== want_plates)
+            want_sample = n == 0 || (n >= 11 && n <= 12) || n == 24;
+            want_eq     = n == 0 || (n >= 11 && n <= 13) || n == 24;
+            want_plates = (n >= 2 && n <= 12) || (n >= 15 && n <= 23);
+            want_valid  = n == 24;
+            if (sample !== want_sample || eq !== want_eq || valid !== want_valid
+                || ((up | dn) != 10'd0) !== want_plates)
                 errors++;
             #20;
-            want_sample = n == 0 || (n >= 11 && n <= 13) || n == 24;
-            want_eq     = n == 0 || (n >= 11 && n <= 13) || n == 24;
-            want_plates = n >= 2 && n <= 13 || (n >= 15 && n <= 23);
-            if (sample !== want_sample || eq !== want_eq || ((up | dn) != 10'd0) !== want_plates)
+            want_sample = (n >= 10 && n <= 11) || n >= 23;
+            want_eq     = (n >= 10 && n <= 12) || n >= 23;
+            want_plates = (n >= 1 && n <= 12) || (n >= 14 && n <= 22);
+            want_valid  = n == 23;
+            if (sample !== want_sample || eq !== want_eq || valid !== want_valid
+                || ((up | dn) != 10'd0) !== want_plates)
                 errors++;
         end
         check(errors == 0, "row schedule");
-        check(valid === 1'b1, "valid after c24");
-        @(negedge clk);
-        #1 check(valid === 1'b0, "valid one cycle");
     endtask
 
     // Icarus 13 misreads $isunknown of a concatenation wider than 32 bits, so
@@ -181,7 +182,7 @@ module sar_logic_tb;
         // row timing
         convert(1.3, 1.0, code, valid_delay);
         $display("valid_delay_ns = %.1f", valid_delay);
-        check(valid_delay > 979.5 && valid_delay < 980.5, "c0 to valid");
+        check(valid_delay > 939.5 && valid_delay < 940.5, "c0 to valid");
         check(dcds == expected_code(1.3, 1.0), "timed row code");
         repeat (2) @(posedge clk);
         check_schedule();
@@ -197,7 +198,7 @@ module sar_logic_tb;
             end
         join
         check(code == expected_code(1.4, 1.2), "mid-row start code");
-        check(valid_delay > 979.5 && valid_delay < 980.5, "mid-row start timing");
+        check(valid_delay > 939.5 && valid_delay < 940.5, "mid-row start timing");
         pulses = valid_pulses;
         repeat (30) @(posedge clk);
         check(valid_pulses == pulses, "mid-row start ignored");
@@ -205,10 +206,11 @@ module sar_logic_tb;
         // back-to-back rows, next row_start in c24
         vin = 1.2;
         launch_row();
-        repeat (24) @(posedge clk);
+        repeat (23) @(posedge clk);
         @(posedge valid);
         valid_delay = $realtime;
         check(dcds == expected_code(1.2, 1.2), "first of two rows");
+        @(negedge clk);
         #10 row_start = 1'b1;
         @(posedge clk);
         #1 row_start = 1'b0;
