@@ -3,14 +3,17 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
 SIGNOFF ?= signoff
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+VENV := build/venv
 
 RTL := rtl/sar_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test-rtl channel dark-vcm-high test clean
+.PHONY: all rtl synth test-rtl channel dark-vcm-high layout layout-figure test clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sar_logic.vvp
 
@@ -43,7 +46,21 @@ dark-vcm-high: rtl
 	  --out build/dark_vcm_high
 	@grep -E "^row |dcds_dark_lsb" build/dark_vcm_high/spec/channel/*/run.log
 
-test: rtl synth test-rtl
+# python packages for the layout scripts, in the build folder so that an empty HOME works
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+layout: build/gds/cdac.gds
+
+build/gds/cdac.gds: layout/cdac.py $(VENV)/.installed
+	$(VENV)/bin/python layout/cdac.py
+
+layout-figure: build/gds/cdac.gds
+	$(KLAYOUT_PYTHON) layout/plot_cdac.py
+
+test: rtl synth test-rtl layout
 	./scripts/run_signoff $(CONFIGS)
 
 clean:

@@ -69,14 +69,16 @@ xc1a TOPL B1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xc1b TOPL B1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xc0a TOPL B0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 
-* bridge, one unit plus 1 um square (2.6 fF) for 1.07 unit
+* bridge, one unit plus 1.1 um square (3.3 fF): the drawn array's own TOPL load moves the
+* carry zero down, and 1.1 um brings it back near trim code 8 on the extracted netlist
 xcba TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-xcbb TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xcbb TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
-* termination, 3.1 um square (21 fF) puts the carry zero at trim code 8
+* termination, 3.1 um square (21 fF): with the bridge, sets where the carry zero falls
 xcterm TOPL VSSA sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
-* trim bank, 1.58 um square unit (6.0 fF): 0.16 lsb of carry step a code
+* trim bank, 1.58 um square unit (6.0 fF): 0.16 lsb of carry step a code in the schematic,
+* 0.11 to 0.14 lsb on the extracted array, where the far plates' wiring loads them
 xct0a TOPL T0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xct1a TOPL T1 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xct1b TOPL T1 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
@@ -92,19 +94,5 @@ xct3e TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xct3f TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xct3g TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xct3h TOPL T3 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-
-* estimated wire loads until the array is drawn
-cwtop TOP VSSA 16f
-cwtopl TOPL VSSA 10f
-cw9 B9 VSSA 5f
-cw8 B8 VSSA 5f
-cw7 B7 VSSA 5f
-cw6 B6 VSSA 5f
-cw5 B5 VSSA 5f
-cw4 B4 VSSA 5f
-cw3 B3 VSSA 5f
-cw2 B2 VSSA 5f
-cw1 B1 VSSA 5f
-cw0 B0 VSSA 5f
 
 .ends cdac

@@ -92,8 +92,10 @@ signoff/pending with its reason.
 | spice/ | One subcircuit a block: sampler, cdac, refsw, trimsw, preamp, latch, bias, the logic's ngspice wrapper and the analog top daylight_sar.sp |
 | rtl/ | The CDS sequencer and SAR register (sar_logic.sv), its d_cosim wrapper and its testbench |
 | benches/ | ngspice decks: channel, channel35, comparator, comparator_noise, sampler, refsw, trimsw, and the pixel model |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | The design review and the notes on design failures |
+| signoff/ | The configurations (daylight_sar, and cdac for the drawn array), the locked limits and the pending list |
+| layout/ | The DAC array in gdstk (cdac.py, `make layout`) and its datasheet picture (plot_cdac.py, `make layout-figure`) |
+| tests/faults/ | Planted faults, each a patch whose first lines say it is a deliberate test bug |
+| doc/ | The design review, the notes on design failures and the figures |
 
 ## Operating point
 
