@@ -1,4 +1,4 @@
-sampler injection and on-resistance with the array on TOP
+sampler injection, on-resistance and boosted-gate voltages with the array on TOP
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/sampler.sp
 .include spice/cdac.sp
@@ -13,20 +13,22 @@ sampler injection and on-resistance with the array on TOP
 vdda vdda 0 {vdd}
 vcm vcm 0 {vcm}
 
-* pixel column, 1 kohm behind the 1 pF line
-vpix pix 0 pwl(0 {vrst0} 120n {vrst0} 122n {vsig0}
-+ 300n {vsig0} 302n {vrst1} 420n {vrst1} 422n {vsig1}
-+ 600n {vsig1} 602n {vrst2} 720n {vrst2} 722n {vsig2})
-rpix pix vin 1k
+* pixel column: follower output resistance behind the 1 pF line
+* Rows start at 100, 1100 and 2100 ns. The transfer step comes during conversion 1 and the
+* next reset level during conversion 2, as from the pixel.
+vpix pix 0 pwl(0 {vrst0} 300n {vrst0} 302n {vsig0}
++ 800n {vsig0} 802n {vrst1} 1300n {vrst1} 1302n {vsig1}
++ 1800n {vsig1} 1802n {vrst2} 2300n {vrst2} 2302n {vsig2})
+rpix pix vin 2.5k
 ccol vin 0 1p
 
-* sample windows, reset then signal for each pair
-vsample sample_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0
-+ 150n 0 150.1n {vdd} 250n {vdd} 250.1n 0
-+ 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0
-+ 450n 0 450.1n {vdd} 550n {vdd} 550.1n 0
-+ 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0
-+ 750n 0 750.1n {vdd} 850n {vdd} 850.1n 0)
+* row schedule: VRST window from c23 to c0, VSIG window from c10 to c12, both 80 ns
+vsample sample_src 0 pwl(0 0 40n 0 40.1n {vdd} 120n {vdd} 120.1n 0
++ 520n 0 520.1n {vdd} 600n {vdd} 600.1n 0
++ 1040n 0 1040.1n {vdd} 1120n {vdd} 1120.1n 0
++ 1520n 0 1520.1n {vdd} 1600n {vdd} 1600.1n 0
++ 2040n 0 2040.1n {vdd} 2120n {vdd} 2120.1n 0
++ 2520n 0 2520.1n {vdd} 2600n {vdd} 2600.1n 0)
 rsample sample_src sample 100
 
 xsampler vin vcm top topl sample vdda 0 sampler
@@ -36,10 +38,14 @@ xtrim vdda 0 0 0 t3 t2 t1 t0 sample vcm vdda 0 trimsw
 * preamplifier input
 cpre top 0 9f
 
-* on-resistance copy, 1 uA drawn through the closed gate
-vron ronin 0 0.9
-xron ronin vcm ronout ronl vdda vdda 0 sampler
-iron ronout 0 1u
+* on-resistance copy: closed at 100 ns after its precharge, then 1 uA drawn while the
+* input ramps slowly from 0.3 to 1.4 V
+* The boosted gate holds no charge in a dc analysis, so the sweep is a slow transient.
+vron ronin 0 pwl(0 0.3 250n 0.3 2600n 1.4)
+vsron sron_src 0 pwl(0 0 100n 0 100.1n {vdd})
+rsron sron_src sron 100
+xron ronin vcm ronout ronl sron vdda 0 sampler
+iron ronout 0 pwl(0 0 150n 0 151n 1u)
 cronl ronl 0 1p
 
 * off-state load copies, TOP side driven at three levels
@@ -53,20 +59,21 @@ ccapl0 capl0 0 1p
 ccapl1 capl1 0 1p
 ccapl2 capl2 0 1p
 
-.save v(top) v(topl) v(vin) v(sample) v(ronin) v(ronout) i(vctop0) i(vctop1) i(vctop2)
-.tran 50p 870n
+.save v(top) v(topl) v(vin) v(sample) v(vdda) v(ronin) v(ronout) i(vctop0) i(vctop1) i(vctop2)
+.save v(xsampler.boost) v(xsampler.capt) v(xsampler.capb) v(xsampler.pgate) v(xsampler.mid)
+.tran 50p 2620n
 
 .control
 set num_threads=1
 
 * held errors, 10 ns after each opening
 run
-meas tran top_r0 find v(top) at=110n
-meas tran top_s0 find v(top) at=260n
-meas tran top_r1 find v(top) at=410n
-meas tran top_s1 find v(top) at=560n
-meas tran top_r2 find v(top) at=710n
-meas tran top_s2 find v(top) at=860n
+meas tran top_r0 find v(top) at=130n
+meas tran top_s0 find v(top) at=610n
+meas tran top_r1 find v(top) at=1130n
+meas tran top_s1 find v(top) at=1610n
+meas tran top_r2 find v(top) at=2130n
+meas tran top_s2 find v(top) at=2610n
 let x = vector(3)
 let y = vector(3)
 let x[0] = 1.1 - 0.3
@@ -88,12 +95,41 @@ let inj_nonlin_lsb = vecmax(abs(residual))/0.78125e-3
 echo "inj_gain_pct = $&inj_gain_pct"
 echo "inj_nonlin_lsb = $&inj_nonlin_lsb"
 
-* on-resistance over the input range
-dc vron 0.3 1.4 0.01
-let ron = (v(ronin) - v(ronout))/1u
+* on-resistance over the ramp, from 0.3 V on
+let window = time ge 250n
+let ron = window*(v(ronin) - v(ronout))/1u
 let ron_kohm_max = vecmax(ron)/1000
-
 echo "ron_kohm_max = $&ron_kohm_max"
+
+* worst voltage across any terminal pair or well of the devices on boost and capt
+let boost = v(xsampler.boost)
+let capt = v(xsampler.capt)
+let capb = v(xsampler.capb)
+let pgate = v(xsampler.pgate)
+let mid = v(xsampler.mid)
+let pairs = vector(17)
+let pairs[0] = vecmax(abs(capt - boost))
+let pairs[1] = vecmax(abs(capt - v(vdda)))
+let pairs[2] = vecmax(abs(boost - v(vdda)))
+let pairs[3] = vecmax(abs(boost - pgate))
+let pairs[4] = vecmax(abs(capt - pgate))
+let pairs[5] = vecmax(abs(boost - capb))
+let pairs[6] = vecmax(abs(capb - v(vin)))
+let pairs[7] = vecmax(abs(boost - v(vin)))
+let pairs[8] = vecmax(abs(pgate - capb))
+let pairs[9] = vecmax(abs(boost - mid))
+let pairs[10] = vecmax(abs(v(vdda) - mid))
+let pairs[11] = vecmax(abs(v(vdda) - capb))
+let pairs[12] = vecmax(abs(mid - capb))
+let pairs[13] = vecmax(abs(boost - v(top)))
+let pairs[14] = vecmax(abs(v(top) - v(vin)))
+let pairs[15] = vecmax(abs(v(top) - capb))
+let pairs[16] = vecmax(abs(capt - capb))
+print pairs
+let boost_vmax_v = vecmax(pairs)
+let boost_peak_v = vecmax(boost)
+echo "boost_vmax_v = $&boost_vmax_v"
+echo "boost_peak_v = $&boost_peak_v"
 
 * TOP load of the open gates, worst of three levels
 ac lin 1 10meg 10meg

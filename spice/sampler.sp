@@ -3,15 +3,65 @@
 .subckt sampler VIN VCM TOP TOPL SAMPLE VDDA VSSA
 
 * gate inverter
-* 2/0.15 and 1/0.15: about 0.1 ns into 9 um of pmos gate
+* 2/0.15 and 1/0.15: about 0.1 ns into the pmos gates and the discharge pair
 xminvp sampleb SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xminvn sampleb SAMPLE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* late copy of SAMPLE
+* 0.42/1: about 1 ns over two stages
+xmdly1p samplem SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdly1n samplem SAMPLE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdly2p samplel samplem VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdly2n samplel samplem VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bottom-plate release, nand of SAMPLE and its late copy
+* The bottom plate is held at ground until the gate is up and grounded again at once when
+* SAMPLE falls. Released together, the charge that the gate takes pushed it below ground.
+* 1/0.15: drives the 2 um pull-down in about 0.1 ns
+xmrelpa release SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrelpb release samplel VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrelna release SAMPLE relmid VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrelnb relmid samplel VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost capacitor, precharged to VDDA while open
+* 6 um square: 77 fF against about 21 fF on the boosted gate, 1.5 V of boost at ff_hot
+xcboost capt capb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 1/0.15: recharges the capacitor in a few ns of the 400 ns hold
+xmchg capt boost VDDA capt sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/0.15: holds the bottom plate within 20 mV of ground against the SAMPLE edges
+xmbot capb release VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* boost path onto the gate
+* 0.42/0.15: the gate rises over about 1 ns, so TOP can follow VIN before it is fully up
+xmtop boost pgate capt capt sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1/0.15: the bottom plate follows VIN with the gate
+xmin capb boost VIN capb sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/0.15: minimum, the pmos gate carries only its own few fF
+xmpg pgate boost capb capb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpgon pgate SAMPLE capb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pull-up is released by the late copy, so it still holds pgate while the SAMPLE edge
+* couples into it. Driven from SAMPLE, pgate rose 60 mV past VDDA at ff_hot.
+xmpgoff pgate samplel VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate discharge through a cascode
+* 1/0.15 cascode over a 0.42/0.15 switch: the weak switch keeps mid near VDDA less a
+* threshold while the gate is still boosted
+xmcas boost VDDA mid capb sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff mid sampleb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated loads until drawn
+* wire on the boosted gate, the bottom plate and the p-well on capb, the n-well on capt
+cwboost boost VSSA 3f
+cwcapb capb VSSA 20f
+cwcapt capt VSSA 5f
+
 * input gate to TOP
-* 3.3/0.15 and 5.25/0.15: 4.0 kohm peak near 1 V and 5.0 fF on TOP at tt, the widest
-* pair that meets both. A wider pmos share lowers R_on but bends the injection.
-xmtn TOP SAMPLE VIN VSSA sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xmtp TOP sampleb VIN VDDA sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* The nmos devices on the boosted gate sit in a p-well over deep n-well tied to the bottom
+* plate, so gate to bulk never exceeds the capacitor's charge.
+* 1.5/0.15 nmos: 0.66 kohm at ss_cold, 1.6 fF on TOP with the pmos
+* 0.42/0.15 pmos: keeps a transmission gate at little injection
+xmtn TOP boost VIN capb sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmtp TOP sampleb VIN VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TOPL held at VCM
 * 4/0.15: 2.8 kohm at VCM, 4 ns on TOPL at tt
