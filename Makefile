@@ -11,7 +11,7 @@ RTL := rtl/sar_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test-rtl channel dark-vcm-high layout layout-figure test clean
+.PHONY: all rtl synth test-rtl channel dark-vcm-high convergence crossings layout layout-figure test clean
 
 all: rtl layout
 
@@ -45,6 +45,37 @@ dark-vcm-high: rtl
 	-$(SIGNOFF) sim signoff/daylight_sar.toml channel --corner tt --at vcm_offset=0.002 \
 	  --out build/dark_vcm_high
 	@grep -E "^row |dcds_dark_lsb" build/dark_vcm_high/spec/channel/*/run.log
+
+# Each channel bench at each corner against a run at ten times tighter reltol and half
+# the time step; the codes of every row must agree. A recorded run, not in CI.
+CORNERS := tt ss_cold ff_hot
+convergence: rtl layout
+	@mkdir -p build/convergence
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $$corner \
+	    --out build/convergence/$$corner > build/convergence/$$corner.log 2>&1 & \
+	  $(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $$corner \
+	    --at accuracy_tight=1 --out build/convergence/$$corner-tight \
+	    > build/convergence/$$corner-tight.log 2>&1 & \
+	done; wait
+	./scripts/compare_codes build/convergence $(CORNERS) > doc/runs/convergence.txt
+	@cat doc/runs/convergence.txt
+
+# Each block's shortest bench at the crossings of the supply, temperature, process and
+# passive ranges that the sign-off corners leave out. A recorded run, not in CI.
+CROSSINGS := ss_hot ff_hot_low ss_cold_lowrc ff_hot_highrc
+CROSSING_BENCHES := sampler refsw vcm_return trimsw comparator comparator_memory comparator_noise
+crossings: rtl layout
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/daylight_sar.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	{ echo "# made by make crossings: each block's shortest bench at the crossings, schematic"; \
+	  for corner in $(CROSSINGS); do echo; echo "## $$corner"; \
+	    grep -E "^row |^[a-z_0-9]+ $$corner" build/crossings/$$corner.log; done; } \
+	  > doc/runs/crossings.txt
+	@cat doc/runs/crossings.txt
 
 # python packages for the layout scripts, in the build folder so that an empty HOME works
 $(VENV)/.installed: requirements.txt

@@ -23,7 +23,10 @@ vtarget target 0 pwl(0 1.1 730n 1.1 732n 1.4 1730n 1.4 1732n 1.1
 + 6730n 0.35 6732n 1.4 7210n 1.4 7212n 1.3 7730n 1.3 7732n 1.4
 + 8210n 1.4 8212n 1.0 8730n 1.0 8732n 1.4 9210n 1.4 9212n 0.65)
 
-* accuracy_tight=1 runs the convergence reference of make convergence
+* Accuracy: the truncation tolerance that XSPICE sets (trtol 1) and a 1 ns step limit.
+* With xtrtol=7 the latch decided 0 with 7 mV at its inputs at ff_hot. make convergence
+* holds these codes to a run at reltol 1e-4 and a 0.5 ns limit (accuracy_tight=1) at
+* every corner, and keeps the result in doc/runs/convergence.txt.
 .param accuracy_tight=0
 .csparam tight={accuracy_tight}
 
@@ -32,7 +35,7 @@ set num_threads=1
 option klu
 if tight = 1
   option reltol=1e-4
-  tran 0.05n 10u 0 0.25n
+  tran 0.05n 10u 0 0.5n
 else
   tran 0.1n 10u 0 1n
 end

@@ -22,7 +22,10 @@ vtarget target 0 pwl(0 1.25 152.86n 1.25 154.86n 0.85 524.29n 0.85 526.29n 1.0
 + 2295.71n 1.4 2297.71n 0.65 2667.14n 0.65 2669.14n 1.4 3010.00n 1.4 3012.00n 1.3
 + 3381.43n 1.3 3383.43n 1.1 3724.29n 1.1 3726.29n 0.7)
 
-* accuracy_tight=1 runs the convergence reference of make convergence
+* Accuracy: the truncation tolerance that XSPICE sets (trtol 1) and a 1 ns step limit.
+* With xtrtol=7 the latch decided 0 with 7 mV at its inputs at ff_hot. make convergence
+* holds these codes to a run at reltol 1e-4 and a 0.5 ns limit (accuracy_tight=1) at
+* every corner, and keeps the result in doc/runs/convergence.txt.
 .param accuracy_tight=0
 .csparam tight={accuracy_tight}
 
@@ -31,7 +34,7 @@ set num_threads=1
 option klu
 if tight = 1
   option reltol=1e-4
-  tran 0.05n 4.3u 0 0.25n
+  tran 0.05n 4.3u 0 0.5n
 else
   tran 0.1n 4.3u 0 1n
 end

@@ -1,10 +1,13 @@
 * channel bench setup: operating point, clocks, references, pixel, trim and the macro
 
 * operating point
-* alpha is the conversion gain of the schematic at tt, printed by the channel bench
-.param alpha=0.9713
+* The references are set from the end-to-end conversion gain at tt, the input step that
+* moves the code by the references' LSB: the channel bench's gain_e2e times the figure
+* that its run used. It takes in the chord of TOP's device charge between VSIG and VRST
+* and the sampler's injection, which an MSB step near VTH misses.
+.param gain_ref=0.98881
 .param vcm=0.9 vth=1.06 lsb=0.78125m
-.param vrefp={vcm+0.4/alpha} vrefn={vcm-0.4/alpha}
+.param vrefp={vcm+0.4/gain_ref} vrefn={vcm-0.4/gain_ref}
 
 * clock, reset and row start, from the deck's period
 * CLK rises at 10 ns and every period after. ROW_START is launched 1 ns after the falling
