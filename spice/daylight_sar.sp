@@ -36,15 +36,15 @@ xsampler VIN VCM top topl sample VDDA VSSA sampler
 xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 t3 t2 t1 t0 VSSA cdac
 xtrim TRIM3 TRIM2 TRIM1 TRIM0 t3 t2 t1 t0 sample VCM VDDA VSSA trimsw
 xsw9 up9 dn9 b9 VREFP VCM VREFN VDDA VSSA refsw
-xsw8 up8 dn8 b8 VREFP VCM VREFN VDDA VSSA refsw
-xsw7 up7 dn7 b7 VREFP VCM VREFN VDDA VSSA refsw
-xsw6 up6 dn6 b6 VREFP VCM VREFN VDDA VSSA refsw
-xsw5 up5 dn5 b5 VREFP VCM VREFN VDDA VSSA refsw
+xsw8 up8 dn8 b8 VREFP VCM VREFN VDDA VSSA refsw_mid
+xsw7 up7 dn7 b7 VREFP VCM VREFN VDDA VSSA refsw_mid
+xsw6 up6 dn6 b6 VREFP VCM VREFN VDDA VSSA refsw_small
+xsw5 up5 dn5 b5 VREFP VCM VREFN VDDA VSSA refsw_small
 xsw4 up4 dn4 b4 VREFP VCM VREFN VDDA VSSA refsw
-xsw3 up3 dn3 b3 VREFP VCM VREFN VDDA VSSA refsw
-xsw2 up2 dn2 b2 VREFP VCM VREFN VDDA VSSA refsw
-xsw1 up1 dn1 b1 VREFP VCM VREFN VDDA VSSA refsw
-xsw0 up0 dn0 b0 VREFP VCM VREFN VDDA VSSA refsw
+xsw3 up3 dn3 b3 VREFP VCM VREFN VDDA VSSA refsw_mid
+xsw2 up2 dn2 b2 VREFP VCM VREFN VDDA VSSA refsw_mid
+xsw1 up1 dn1 b1 VREFP VCM VREFN VDDA VSSA refsw_small
+xsw0 up0 dn0 b0 VREFP VCM VREFN VDDA VSSA refsw_small
 
 * comparator
 xbias IBIAS vbn vbc VDDA VSSA bias

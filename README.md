@@ -91,7 +91,7 @@ signoff/pending with its reason.
 |---|---|
 | spice/ | One subcircuit a block: sampler, cdac, refsw, trimsw, preamp, latch, bias, the logic's ngspice wrapper and the analog top daylight_sar.sp |
 | rtl/ | The CDS sequencer and SAR register (sar_logic.sv), its d_cosim wrapper and its testbench |
-| benches/ | ngspice decks: channel, channel35, comparator, comparator_noise, sampler, refsw, trimsw, and the pixel model |
+| benches/ | ngspice decks: channel, channel35, comparator, comparator_noise, sampler, refsw, vcm_return, trimsw, and the pixel model |
 | signoff/ | The configuration, the locked limits and the pending list |
 | doc/ | The design review and the notes on design failures |
 
