@@ -11,9 +11,10 @@ vth vth 0 {vth}
 ib vdda ibias 5u
 xbias ibias vbn vbc vdda 0 bias
 
-* Preamplifiers, each its own mismatch draw, on one input that ramps 80 mV up and down.
-* The two crossings of each output are averaged, so the lag of the output cancels.
-vin insrc 0 pwl(0 {vth-0.04} 20n {vth-0.04} 420n {vth+0.04} 820n {vth-0.04})
+* Preamplifiers, each its own mismatch draw, on one input that starts at VTH for the
+* operating point and then ramps 80 mV up and down. The two crossings of each output are
+* averaged, so the lag of the output cancels.
+vin insrc 0 pwl(0 {vth} 20n {vth} 30n {vth-0.04} 430n {vth+0.04} 830n {vth-0.04})
 rin insrc inp 100
 xpre1 inp vth outp1 outn1 0 vbn vbc vdda 0 preamp
 xpre2 inp vth outp2 outn2 0 vbn vbc vdda 0 preamp
@@ -72,8 +73,7 @@ set num_threads=1
 let preamps = 24
 let latches = 12
 
-* loop gain of each cross-coupled load at the start, inputs 40 mV apart; the product of
-* the two sides is first-order blind to the imbalance
+* loop gain of each cross-coupled load with both inputs at VTH
 op
 let loop_gain = vector(preamps)
 let gn = @m.xpre1.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre1.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre1.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre1.xm1.msky130_fd_pr__nfet_01v8[gds]
@@ -152,7 +152,7 @@ let preamp_loop_gain_max = vecmax(loop_gain)
 set loop_gains = "$&loop_gain"
 set loop_gain_max = "$&preamp_loop_gain_max"
 
-tran 50p 840n
+tran 0.1n 850n 0 2n
 meas tran vsup find v(vdda) at=1n
 let half = vsup/2
 
@@ -164,8 +164,8 @@ while k < preamps
   let n = k + 1
   let vup = -1
   let vdown = -1
-  meas tran vup find v(inp) when v(outp$&n)=v(outn$&n) cross=1
-  meas tran vdown find v(inp) when v(outp$&n)=v(outn$&n) cross=2
+  meas tran vup find v(inp) when v(outp$&n)=v(outn$&n) cross=1 from=35n
+  meas tran vdown find v(inp) when v(outp$&n)=v(outn$&n) cross=2 from=35n
   if vup < 0 or vdown < 0
     let unbalanced = unbalanced + 1
   end
@@ -174,11 +174,13 @@ while k < preamps
 end
 
 * gain of the first preamplifier over 10 mV about VTH on the way up
-meas tran tlow when v(inp)=1.055 cross=1
-meas tran thigh when v(inp)=1.065 cross=1
-meas tran dlow find v(outp1,outn1) at=tlow
-meas tran dhigh find v(outp1,outn1) at=thigh
-let pre_gain_vth = (dhigh - dlow)/0.01
+meas tran tlow when v(inp)=1.055 cross=1 from=35n
+meas tran thigh when v(inp)=1.065 cross=1 from=35n
+meas tran plow find v(outp1) at=$&tlow
+meas tran nlow find v(outn1) at=$&tlow
+meas tran phigh find v(outp1) at=$&thigh
+meas tran nhigh find v(outn1) at=$&thigh
+let pre_gain_vth = ((phigh - nhigh) - (plow - nlow))/0.01
 
 * latch offsets, the first edge at which each decides 1, referred to the input through
 * that gain

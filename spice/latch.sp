@@ -3,13 +3,14 @@
 .subckt latch INP INN CLK Q QB VDDA VSSA
 
 * clocked tail
-* 2/0.15: as wide as one input device, so the pair keeps most of the headroom
-xm0 tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.15: as wide as one input device, so the pair keeps most of the headroom
+xm0 tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 2/0.15: the inputs sit near 0.75 V at ss_cold, so the pair must be wide to conduct
-xm1 dp INP tail VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 dn INN tail VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.15: the inputs sit near 0.65 V at ss_cold, so the pair must be wide to conduct,
+* and its offset over the preamplifier's gain stays near 1 mV
+xm1 dp INP tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 dn INN tail VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled pair, xp falls when INP wins
 * 0.84/0.15: about 5 fF a node, regenerates in tens of ps

@@ -1,30 +1,25 @@
 * preamplifier ahead of the latch
 
-
 .subckt preamp INP INN OUTP OUTN EQ VBN VBC VDDA VSSA
-
 
 * input pair
 * 16/0.5: near weak inversion at 15 uA a side. The area holds flicker noise to about
-* half of the total, at the cost of 29 fF of charge-sharing load on TOP from 0.63 to
+* half of the total, at the cost of 30 fF of charge-sharing load on TOP from 0.63 to
 * 1.45 V, which lowers alpha but not the dark level.
 xm1 OUTN INP tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 OUTP INN tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-
 * diode loads
-* 1.8/0.15: the short pfet has the lower threshold, so the outputs stay near 0.75 V at
-* ss_cold, where the latch input pair still conducts
-xm3 OUTN OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm4 OUTP OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-
+* 3/0.2: the outputs sit near 0.65 V at ss_cold, where the latch input pair still
+* conducts. Longer loads cut their share of the offset but lower the outputs further.
+xm3 OUTN OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm4 OUTP OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cross-coupled loads
-* 1.32/0.15 cancels most of the diode conductance for a gain of 6.6 to 8.0, with the
-* loop gain held under one against mismatch
-xm5 OUTN OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
-xm6 OUTP OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
-
+* 2.2/0.2 cancels most of the diode conductance for a gain of about 9.4, with the loop
+* gain at most 0.77 over the mismatch samples
+xm5 OUTN OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm6 OUTP OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * tail, six units of the bias reference
 * 4/0.5 cascode and 1/2 mirror, as in the bias, 30 uA
@@ -41,7 +36,6 @@ xt4 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xt5 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt6 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-
 * output equaliser
 * 0.42/0.15 and 0.84/0.15: minimum inverter for the pfet gate
 xie eqb EQ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,13 +45,11 @@ xip eqb EQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xen OUTP EQ OUTN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xep OUTP eqb OUTN VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-
 * bandwidth limit
 * 17/17: about 600 fF a side, which halves the thermal noise bandwidth, with a time
 * constant near 10 ns that still gives most of the gain in the 17 ns window
 xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-
 
 .ends preamp
 

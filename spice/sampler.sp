@@ -64,8 +64,9 @@ xmtn TOP boost VIN capb sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xmtp TOP sampleb VIN VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TOPL held at VCM
-* 4/0.15: 2.8 kohm at VCM, 4 ns on TOPL at tt
-xmln TOPL SAMPLE VCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlp TOPL sampleb VCM VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/0.15: VCM sits in the dead band of the pair at ss_cold, where 4 um gave 24 kohm and
+* left about 1 LSB of the reversal's kick on TOPL after an 80 ns window
+xmln TOPL SAMPLE VCM VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlp TOPL sampleb VCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends sampler
