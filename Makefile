@@ -8,6 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := build/venv
 
 RTL := rtl/sar_logic.sv
+comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -47,19 +48,21 @@ dark-vcm-high: rtl
 	@grep -E "^row |dcds_dark_lsb" build/dark_vcm_high/spec/channel/*/run.log
 
 # Each channel bench at each corner against a run at ten times tighter reltol and half
-# the time step; the codes of every row must agree. A recorded run, not in CI.
-CORNERS := tt ss_cold ff_hot
+# the time step; the codes of every row must agree. CHOSEN may name the folder of a whole
+# signoff run of this tree instead of running the chosen settings again. A recorded run,
+# not in CI.
+CORNERS := tt,ss_cold,ff_hot
+CHOSEN ?= build/convergence/chosen
 convergence: rtl layout
-	@mkdir -p build/convergence
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $$corner \
-	    --out build/convergence/$$corner > build/convergence/$$corner.log 2>&1 & \
-	  $(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $$corner \
-	    --at accuracy_tight=1 --out build/convergence/$$corner-tight \
-	    > build/convergence/$$corner-tight.log 2>&1 & \
-	done; wait
-	./scripts/compare_codes build/convergence $(CORNERS) > doc/runs/convergence.txt
-	@cat doc/runs/convergence.txt
+	@mkdir -p build/convergence doc/runs
+	$(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $(CORNERS) --samples 0 \
+	  --at accuracy_tight=1 --out build/convergence/tight > build/convergence/tight.log 2>&1 & \
+	if [ "$(CHOSEN)" = build/convergence/chosen ]; then \
+	  $(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $(CORNERS) --samples 0 \
+	    --out build/convergence/chosen > build/convergence/chosen.log 2>&1; \
+	fi; wait
+	./scripts/compare_codes $(CHOSEN) build/convergence/tight $(subst $(comma), ,$(CORNERS)) \
+	  > doc/runs/convergence.txt; status=$$?; cat doc/runs/convergence.txt; exit $$status
 
 # Each block's shortest bench at the crossings of the supply, temperature, process and
 # passive ranges that the sign-off corners leave out. A recorded run, not in CI.
@@ -68,7 +71,7 @@ CROSSING_BENCHES := sampler refsw vcm_return trimsw comparator comparator_memory
 crossings: rtl layout
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim crossings/daylight_sar.toml $(CROSSING_BENCHES) --corner $$corner \
+	  $(SIGNOFF) sim crossings/daylight_sar.toml $(CROSSING_BENCHES) --corner $$corner -j 2 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
 	done; wait
 	{ echo "# made by make crossings: each block's shortest bench at the crossings, schematic"; \

@@ -1,11 +1,11 @@
 * channel bench setup: operating point, clocks, references, pixel, trim and the macro
 
 * operating point
-* The references are set from the end-to-end conversion gain at tt, the input step that
-* moves the code by the references' LSB: the channel bench's gain_e2e times the figure
-* that its run used. It takes in the chord of TOP's device charge between VSIG and VRST
-* and the sampler's injection, which an MSB step near VTH misses.
-.param gain_ref=0.98881
+* The references are set from the end-to-end conversion gain at tt, the TOP step for an
+* input step in units of the array's own: the figure that a channel run used, divided by
+* the gain_e2e that it printed. It takes in the chord of TOP's device charge between VSIG
+* and VRST and the sampler's injection, which an MSB step near VTH misses.
+.param gain_ref=0.95440
 .param vcm=0.9 vth=1.06 lsb=0.78125m
 .param vrefp={vcm+0.4/gain_ref} vrefn={vcm-0.4/gain_ref}
 

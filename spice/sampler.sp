@@ -24,8 +24,9 @@ xmrelna release SAMPLE relmid VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xmrelnb relmid samplel VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost capacitor, precharged to VDDA while open
-* 6 um square: 77 fF against about 21 fF on the boosted gate, 1.5 V of boost at ff_hot
-xcboost capt capb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 5 um square: 54 fF against about 21 fF on the boosted gate. At 6 um the gate reached
+* 2.0 V over TOP fast and hot with the capacitors high, past the 1.95 V rating.
+xcboost capt capb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * 1/0.15: recharges the capacitor in a few ns of the 400 ns hold
 xmchg capt boost VDDA capt sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2/0.15: holds the bottom plate within 20 mV of ground against the SAMPLE edges

@@ -26,7 +26,9 @@ the rest. Three larger designs were run on the comparator_noise bench:
      - 99
      - 41
 
-The second is taken. It meets the budget at every corner with the least load on TOP.
+The second is taken, as it meets the budget at every corner with the least load on TOP.
+Its loads later grew to 0.2 um for the offset (see comparator_offset), which gives 90,
+83 and 99 uV at tt, ss_cold and ff_hot.
 The charge that the pair takes from TOP lowers alpha from about 0.971 to 0.942 at tt,
 which the reference setting absorbs, and the gain at each corner moves with it (see the
 channel bench's gain_e2e).
