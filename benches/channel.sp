@@ -65,6 +65,7 @@ echo "alpha = $&alpha_meas"
 let code = 0 * vector(10)
 let conv1_end = 0 * vector(10)
 let sig_error = 0 * vector(10)
+let sig_settle = 0 * vector(10)
 let dv_lsb = 0 * vector(10)
 let r = 0
 while r < 10
@@ -99,11 +100,13 @@ while r < 10
   meas tran vrst_settled find v(vin) at=$&trst
   meas tran vsig_settled find v(vin) at=$&tsig
   meas tran top_open find v(xdut.top) at=$&topen
+  meas tran top_closed find v(xdut.top) at=$&tsig
   meas tran top_conv1 find v(xdut.top) at=$&tconv1
   let this_dv = (vrst_settled - vsig_settled) / lsb
   let dv_lsb[r] = this_dv
   let this_sig = (top_open - vsig_settled) / lsb
   let sig_error[r] = this_sig
+  let sig_settle[r] = (top_closed - vsig_settled) / lsb
   let this_conv1 = (top_conv1 - v(vth)[0]) / (lsb * alpha_meas)
   let conv1_end[r] = this_conv1
   echo "row $&r: code $&this_code, dV $&this_dv LSB, VSIG sample error $&this_sig LSB, TOP at end of conversion 1 $&this_conv1 LSB"
@@ -179,8 +182,10 @@ while i < 10
   let i = i + 1
 end
 
-* VSIG sample at VRST 1.4 V and dV 0.75 V
+* VSIG sample at VRST 1.4 V and dV 0.75 V, with the sampler's injection on opening, and
+* its settling alone just before the sampler opens
 let vsig_error = sig_error[9]
+let vsig_settle = sig_settle[9]
 
 * analog power over row 5
 meas tran idda avg i(vdda) from=5.01u to=6.01u
@@ -196,6 +201,7 @@ if run_ok = 1
   echo "cds_error_lsb = $&cds_error"
   echo "p_analog_uw = $&p_analog"
   echo "vsig_error_lsb = $&vsig_error"
+  echo "vsig_settle_lsb = $&vsig_settle"
   echo "gain_e2e = $&gain_e2e"
   echo "conv1_top_lsb = $&conv1_worst"
   echo "topl_min_v = $&topl_low"
