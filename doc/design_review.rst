@@ -28,35 +28,40 @@ Plan
        dV = 0.75 V read 53 LSB high. The 0.8 V sine of the SNDR test clipped.
      - 4.1 um unit (31 fF at cap low), references at VCM +/- 0.4 V over the gain at tt,
        function rows at 16 LSB.
-     - channel ``cds_error_lsb`` at every corner: 2.5 LSB at tt, 5.5 at ss_cold and 8.5 at ff_hot. The references now
-       come from the end-to-end gain (P5), and ``gain_e2e`` is 1.0018 at tt, 0.9952 at ss_cold and 1.0084 at ff_hot. The TOP load
-       budget gave way to the preamplifier's noise (L5), which is listed. The model's
-       ``sndr_db`` is not built yet.
+     - channel ``cds_error_lsb``: 2.5 LSB at tt, 5.5 at ss_cold and 8.5 at ff_hot. The
+       references now come from the end-to-end gain (P5), and ``gain_e2e`` is 1.0018 at
+       tt, 0.9952 at ss_cold and 1.0084 at ff_hot. The TOP load budget gave way to the
+       preamplifier's noise (L5), which is listed. The model's ``sndr_db`` is not built
+       yet.
    * - R2
      - serious
      - Sampling both top nodes put 1.9 pF on the column after the reversal, and the
        20 uA sink needed up to 91 ns of slewing in an 80 ns window.
      - Only TOP is sampled and TOPL is held at VCM. A 4/0.5 follower and a 40 uA sink in
        the bench pixel.
-     - channel ``vsig_error_lsb`` (VRST 1.4 V, dV 0.75 V, sampler injection included):
-       -2.11 LSB at tt, -1.79 at ss_cold and -2.47 at ff_hot, most of it the opening sampler's injection, which both samples share (the sampler bench holds TOP about 2 mV under VIN at every level); the settling alone is printed as vsig_settle_lsb from this tree on and was not in this run. The window is now 80 ns (L3), met by the boosted sampler (L2).
-       The agreement row is not built yet.
+     - channel ``vsig_error_lsb`` (VRST 1.4 V, dV 0.75 V): -2.11 LSB at tt, -1.79 at
+       ss_cold and -2.47 at ff_hot. Most of it is the opening sampler's injection, which
+       both samples share (the sampler bench holds TOP about 2 mV under VIN at every
+       level). The settling alone is printed as ``vsig_settle_lsb`` from this tree on
+       and was not in this run. The window is now 80 ns (L3), and the boosted sampler
+       (L2) meets it. The agreement row is not built yet.
    * - R3
      - serious
      - A unit bridge is exact only with 31 units on TOPL, and the trim only adds
        capacitance there, so the search always chose code 0.
      - Bridge of one unit plus a 1.1 um square, so that the carry zero falls near code 8
        on the extracted array.
-     - cdac_carry on the extracted array (signoff/cdac.toml): best codes 8, 9 and 5 at tt, ss_cold and ff_hot,
-       residues 0.040, -0.051 and 0.029 LSB, trim steps 0.115 to 0.137 LSB a code. The
-       model's ``lin_yield_pct`` is not built yet.
+     - cdac_carry on the extracted array (signoff/cdac.toml): best codes 8, 9 and 5 at
+       tt, ss_cold and ff_hot, residues 0.040, -0.051 and 0.029 LSB, trim steps 0.115 to
+       0.137 LSB a code. The model's ``lin_yield_pct`` is not built yet.
    * - R4
      - serious
      - With TOPL sampled at VIN it reached -0.37 V and +2.11 V and turned on its own
        off switch at ff_hot.
      - TOPL is held at VCM during both samples.
-     - channel ``topl_min_v`` and ``topl_max_v`` over its ten rows: 0.53 to 1.34 V at tt, 0.58 to 1.36 V at ss_cold, 0.50 to 1.27 V at ff_hot. The two
-       inputs of the failing case are not among the bench's rows.
+     - channel ``topl_min_v`` and ``topl_max_v`` over its ten rows: 0.53 to 1.34 V at
+       tt, 0.58 to 1.36 V at ss_cold and 0.50 to 1.27 V at ff_hot. The two inputs of the
+       failing case are not among the bench's rows.
    * - R5
      - serious
      - R_on of 1 kOhm needed a transmission gate whose injection differed by 50 to 60
@@ -71,8 +76,9 @@ Plan
        dark row.
      - ``dcds_dark_lsb`` is the signed worst of DCDS at dark and DCDS - 7.5 at dV = 8
        LSB, at both reset levels.
-     - channel bench, 0.5 at every corner LSB. ``make dark-vcm-high`` (VCM 2 mV above the
-       references' midpoint) read -2.5 LSB on the first landing and was not run again.
+     - channel bench, 0.5 LSB at every corner. ``make dark-vcm-high`` (VCM 2 mV above
+       the references' midpoint) read -2.5 LSB on the first landing and was not run
+       again.
    * - R7
      - serious
      - One ngspice run a column cost 51 minutes a model run.
@@ -90,14 +96,15 @@ Plan
      - One inversion on a control signal drove conversion 1 to all ones.
      - A polarity table at the logic boundary. The analog top buffers without
        inversion.
-     - channel ``conv1_top_lsb``, TOP at the end of conversion 1 against VTH:
-       0.81 at tt, -0.54 at ss_cold and -0.74 at ff_hot LSB.
+     - channel ``conv1_top_lsb``, TOP at the end of conversion 1 against VTH: 0.81 LSB
+       at tt, -0.54 at ss_cold and -0.74 at ff_hot.
    * - R10
      - minor
      - The row time depended on where in the cycle ROW_START arrived.
      - The row starts at the rising edge that samples ROW_START. Benches launch it from
        the clock and time the pin to VALID.
-     - channel and channel35 ``t_cds_us``: 0.9598 at tt, 0.9605 at ss_cold and 0.9595 at ff_hot us and 0.6855, 0.6862 and 0.6853 us.
+     - channel ``t_cds_us``: 0.9598 us at tt, 0.9605 at ss_cold and 0.9595 at ff_hot.
+       channel35: 0.6855, 0.6862 and 0.6853 us.
    * - R11
      - minor
      - A ring of dummies left one active unit a row, about 67 rows.
@@ -110,14 +117,14 @@ Plan
        when TOPL falls at the carry, so its NMOS clamps it and TOP loses about 1 LSB.
      - The unselected far plates are precharged to VCM while SAMPLE is high and float
        in conversion. Selected plates stay grounded.
-     - trim_far_plate (trimsw bench): at most 0.0026 in magnitude at every corner LSB. Without the fix 1.11 LSB
-       at tt on the first landing.
+     - trim_far_plate (trimsw bench): at most 0.0026 LSB in magnitude at every corner.
+       Without the fix 1.11 LSB at tt on the first landing.
    * - C2
      - serious
      - A plain transmission gate near 1.0 V at ss_cold has both devices in weak
        inversion, so R_on is tens of kOhm at widths that meet 5 fF.
      - The boosted gate of L2.
-     - sampler_on_resistance: 0.71 at tt, 0.74 at ss_cold and 0.75 at ff_hot kOhm.
+     - sampler_on_resistance: 0.71 kOhm at tt, 0.74 at ss_cold and 0.75 at ff_hot.
    * - C3
      - serious
      - An SNDR run with a constant VRST removes the first conversion's quantisation as
@@ -156,9 +163,9 @@ First landing
        sampler is open. Its NMOS devices sit in a p-well on the capacitor's bottom plate
        and the precharge PMOS has its n-well on the top plate, so no pair sees more than
        its charge.
-     - sampler_on_resistance 0.71 at tt, 0.74 at ss_cold and 0.75 at ff_hot kOhm against 2, sampler_boost_voltage
-       1.919 V at ff_hot against 1.95. The planted fault
-       boost_precharge_missing fails sampler_on_resistance at every corner.
+     - sampler_on_resistance against 2 kOhm: 0.71 kOhm at tt, 0.74 at ss_cold and 0.75
+       at ff_hot. sampler_boost_voltage 1.919 V at ff_hot against 1.95. The planted
+       fault boost_precharge_missing fails sampler_on_resistance (1422 kOhm at tt).
    * - L3
      - serious
      - The plates returned to VCM 20 ns before conversion 2's MSB, and at ss_cold took
@@ -166,34 +173,36 @@ First landing
      - The row moves one cycle earlier and the plates return at the rising edge of c13,
        a whole cycle before conversion 2 decides, with eq held until the falling edge of
        c13. The VCM paths are widened (40 um nfet on the 16-unit plates).
-     - vcm_return bench, the reversed array of codes 512, 767, 992 and 1023 back to VCM:
-       1.84 at tt, 13.1 at ss_cold and 1.06 at ff_hot ns against 20. A lone plate's return (refsw_settling) is listed.
+     - vcm_return bench, the reversed array of codes 512, 767, 992 and 1023 back to VCM
+       against 20 ns: 1.84 ns at tt, 13.1 at ss_cold and 1.06 at ff_hot. A lone plate's
+       return (refsw_settling) is listed.
    * - L4
      - minor
      - All ten reference switches were sized for 16 units.
      - Three sizes, for 16, 8 and 4, and 2 and 1 units.
-     - refsw bench on each size's own plate: moves onto a reference within
-       3.06 at tt, 4.61 at ss_cold and 2.19 at ff_hot ns, break-before-make at least 0.375 ns. The ten
-       switches take 19 % less VDDA energy than before (refsw bench).
+     - refsw bench on each size's own plate: moves onto a reference within 3.06 ns at
+       tt, 4.61 at ss_cold and 2.19 at ff_hot, break-before-make at least 0.375 ns. The
+       ten switches take 19 % less VDDA energy than the first ones in the same bench.
    * - L5
      - serious
      - Preamplifier noise 128 to 149 uV above 1 MHz, 172 to 191 uV in all.
      - 16/0.5 input pair, 30 uA, 17 um square output capacitors (failure note
        preamp_noise). The TOP load budget gave way, and alpha with it.
-     - preamp_noise 89.6 at tt, 83.1 at ss_cold and 99.1 at ff_hot uV against 120. The pair takes 30 to 38 fF
-       of charge from TOP, listed against the plan's 9 fF. The model's ``sndr_db`` is not
-       built yet.
+     - preamp_noise against 120 uV: 89.6 uV at tt, 83.1 at ss_cold and 99.1 at ff_hot.
+       The pair takes 30 to 38 fF of charge from TOP, listed against the plan's 9 fF.
+       The model's ``sndr_db`` is not built yet.
    * - L6
      - minor
      - row_time read 0.9996 us with a 0.5 ns logic output delay at every corner.
      - The row runs one cycle earlier, and d_cosim takes each corner's Liberty delay.
-     - channel ``t_cds_us`` 0.9598 at tt, 0.9605 at ss_cold and 0.9595 at ff_hot us. The hardened logic's delay is not in yet.
+     - channel ``t_cds_us``: 0.9598 us at tt, 0.9605 at ss_cold and 0.9595 at ff_hot.
+       The hardened logic's delay is not in yet.
    * - L7
      - minor
      - The comparator's memory was judged by one decision, at ss_cold only.
      - A figure at every corner.
      - comparator_memory, the smallest of 3.2, 1.6, 0.8 and 0.4 mV decided right after
-       10 mV of either sign: 400 at every corner, the smallest tried uV.
+       10 mV of either sign: 400 uV, the smallest tried, at every corner.
 
 Revised plan
 ------------
@@ -217,7 +226,8 @@ Revised plan
      - serious
      - An 80 ns VSIG window fails at 4 kOhm.
      - R_on below 2 kOhm at every corner (L2).
-     - channel ``vsig_error_lsb``: -2.11 LSB at tt, -1.79 at ss_cold and -2.47 at ff_hot, most of it the opening sampler's injection, which both samples share (the sampler bench holds TOP about 2 mV under VIN at every level); the settling alone is printed as vsig_settle_lsb from this tree on and was not in this run LSB.
+     - channel ``vsig_error_lsb``: -2.11 LSB at tt, -1.79 at ss_cold and -2.47 at
+       ff_hot, most of it the injection that both samples share (R2).
    * - P3
      - serious
      - A model gain from capacitors alone misses the transistors by 3.5 to 17 LSB.
@@ -245,14 +255,14 @@ Mismatch
 --------
 
 The channel runs at tt with three fixed-seed mismatch samples in CI (rows
-dark_level_mismatch and function_mismatch): every sample met both rows, and function_mismatch read 2.5 LSB in each. The comparator_offset
-bench draws 24 preamplifiers and 12 latches a sample in one deck, two samples at each
-corner. The offset, the preamplifier's plus the latch's over the preamplifier's gain,
-reads 25.5 to 37.6 mV for the mean plus six sigma against the 40 mV margin below
-VTH (the 60 mV above is wider), and at most 14.1 mV for one instance. The
-loop gain of the cross-coupled loads stays at 0.77 or less, so the
-preamplifier never latches. The first loads, 1.8/0.15, read up to 42 mV (failure note
-comparator_offset).
+dark_level_mismatch and function_mismatch): every sample met both rows, and
+function_mismatch read 2.5 LSB in each. The comparator_offset bench draws 24
+preamplifiers and 12 latches a sample in one deck, two samples at each corner. The
+offset, the preamplifier's plus the latch's over the preamplifier's gain, reads 25.5 to
+37.6 mV for the mean plus six sigma against the 40 mV margin below VTH (the 60 mV above
+is wider), and at most 14.1 mV for one instance. The loop gain of the cross-coupled
+loads stays at 0.77 or less, so the preamplifier never latches. The first loads,
+1.8/0.15, read up to 42 mV (failure note comparator_offset).
 
 Crossings
 ---------
@@ -261,8 +271,8 @@ Crossings
 comparator_memory and comparator_noise benches once at ss_hot (ss, 1.71 V, 85 C),
 ff_hot_low (ff, 1.71 V, 85 C), ss_cold_lowrc (ss, 1.71 V, -20 C, capacitors and
 resistors low) and ff_hot_highrc (ff, 1.89 V, 85 C, high), and keeps the result in
-doc/runs/crossings.txt. Every row held there but one. The first run put the
-sampler's boosted gate 2.0 V over TOP at ff_hot_highrc, past the 1.95 V rating, so the
-boost capacitor went from 6 to 5 um square, and the rerun reads 1.942 V there and
-1.919 V at ff_hot. refsw_settling reads 13.0 ns at ss_cold_lowrc, the lone plate's return
-to VCM that is listed for ss_cold, while the reversed array returns in 11.2 ns there.
+doc/runs/crossings.txt. Every row held there but one. The first run put the sampler's
+boosted gate 2.0 V over TOP at ff_hot_highrc, past the 1.95 V rating, so the boost
+capacitor went from 6 to 5 um square, and the rerun reads 1.942 V there and 1.919 V at
+ff_hot. refsw_settling reads 13.0 ns at ss_cold_lowrc, the lone plate's return to VCM
+that is listed for ss_cold, while the reversed array returns in 11.2 ns there.
