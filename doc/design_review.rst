@@ -255,8 +255,8 @@ Mismatch
 --------
 
 The channel runs at tt with three fixed-seed mismatch samples in CI (rows
-dark_level_mismatch and function_mismatch): every sample met both rows, and
-function_mismatch read 2.5 LSB in each. The comparator_offset bench draws 24
+dark_level_mismatch and function_mismatch): dark_level reads -0.5, 0.5 and 0.5 LSB
+and function 2.5 LSB in each sample. The comparator_offset bench draws 24
 preamplifiers and 12 latches a sample in one deck, two samples at each corner. The
 offset, the preamplifier's plus the latch's over the preamplifier's gain, reads 25.5 to
 37.6 mV for the mean plus six sigma against the 40 mV margin below VTH (the 60 mV above

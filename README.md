@@ -26,11 +26,12 @@ sequencer and SAR register are SystemVerilog.
 
 ## Results
 
-The figures below come from one run of `make test` on this tree, which runs `signoff run`
-on both configurations; the files are build/signoff/daylight_sar/report.json and
-build/signoff/cdac/report.json. The channel benches simulate the extracted DAC array,
-and every other block its schematic. A row marked open stands in signoff/pending with
-its reason.
+The figures below come from `make test` as .ci/run calls it on a clean clone of this
+tree, which runs `signoff run` on both configurations; the files are
+build/signoff/daylight_sar/report.json and build/signoff/cdac/report.json. The channel
+benches simulate the extracted DAC array, and every other block its schematic, so
+signoff labels those rows as met on the schematic. A row marked open stands in
+signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -49,8 +50,8 @@ review's cases. All are on schematics except the channel's and the array's.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| dark_level_mismatch, channel.dcds_dark_lsb, 3 samples | within +/-1.5 LSB | every sample | | | met, extracted array |
-| function_mismatch, channel.cds_error_lsb, 3 samples | at most 16 LSB | 2.5 in each | | | met, extracted array |
+| dark_level_mismatch, channel.dcds_dark_lsb, 3 samples | within +/-1.5 LSB | -0.5, 0.5, 0.5 | | | met, extracted array |
+| function_mismatch, channel.cds_error_lsb, 3 samples | at most 16 LSB | 2.5, 2.5, 2.5 | | | met, extracted array |
 | comparator_offset, comparator_offset.offset_6sigma_mv, 2 samples | at most 40 mV | 35.5, 25.5 | 36.4, 26.4 | 37.6, 27.3 | met |
 | comparator_offset_max, comparator_offset.offset_max_mv, 2 samples | at most 40 mV | 12.2, 7.4 | 12.8, 8.0 | 14.1, 9.7 | met |
 | preamp_loop_gain, comparator_offset.preamp_loop_gain_max, 2 samples | at most 1 | 0.74, 0.60 | 0.77, 0.60 | 0.70, 0.58 | met |
