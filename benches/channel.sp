@@ -24,9 +24,9 @@ vtarget target 0 pwl(0 1.1 730n 1.1 732n 1.4 1730n 1.4 1732n 1.1
 + 8210n 1.4 8212n 1.0 8730n 1.0 8732n 1.4 9210n 1.4 9212n 0.65)
 
 * Accuracy: the truncation tolerance that XSPICE sets (trtol 1) and a 1 ns step limit.
-* With xtrtol=7 the latch decided 0 with 7 mV at its inputs at ff_hot. make convergence
-* holds these codes to a run at reltol 1e-4 and a 0.5 ns limit (accuracy_tight=1) at
-* every corner, and keeps the result in doc/runs/convergence.txt.
+* With a truncation tolerance of 7 the latch decided 0 with 7 mV at its inputs at ff_hot.
+* make convergence holds these codes to a run at reltol 1e-4 and a 0.5 ns limit
+* (accuracy_tight=1) at every corner, and keeps the result in doc/runs/convergence.txt.
 .param accuracy_tight=0
 .csparam tight={accuracy_tight}
 

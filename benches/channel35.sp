@@ -23,9 +23,9 @@ vtarget target 0 pwl(0 1.25 152.86n 1.25 154.86n 0.85 524.29n 0.85 526.29n 1.0
 + 3381.43n 1.3 3383.43n 1.1 3724.29n 1.1 3726.29n 0.7)
 
 * Accuracy: the truncation tolerance that XSPICE sets (trtol 1) and a 1 ns step limit.
-* With xtrtol=7 the latch decided 0 with 7 mV at its inputs at ff_hot. make convergence
-* holds these codes to a run at reltol 1e-4 and a 0.5 ns limit (accuracy_tight=1) at
-* every corner, and keeps the result in doc/runs/convergence.txt.
+* With a truncation tolerance of 7 the latch decided 0 with 7 mV at its inputs at ff_hot.
+* make convergence holds these codes to a run at reltol 1e-4 and a 0.5 ns limit
+* (accuracy_tight=1) at every corner, and keeps the result in doc/runs/convergence.txt.
 .param accuracy_tight=0
 .csparam tight={accuracy_tight}
 
