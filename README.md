@@ -118,8 +118,10 @@ signoff/pending with its reason.
 | benches/ | ngspice decks: channel, channel35, comparator, comparator_noise, comparator_memory, comparator_offset, sampler, refsw, vcm_return, trimsw, cdac_carry, and the pixel model |
 | signoff/ | The configurations (daylight_sar, and cdac for the drawn array), the locked limits and the pending list |
 | layout/ | The DAC array in gdstk (cdac.py, `make layout`) and its datasheet picture (plot_cdac.py, `make layout-figure`) |
+| crossings/ | The configuration that adds the crossing corners for `make crossings` |
+| scripts/ | run_signoff, which `make test` calls, and compare_codes for `make convergence` |
 | tests/faults/ | Planted faults, each a patch whose first lines say it is a deliberate test bug |
-| doc/ | The design review, the notes on design failures and the figures |
+| doc/ | The design review, the notes on design failures (failures/), the recorded runs (runs/) and the figures |
 
 ## Operating point
 
