@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test-rtl channel dark-vcm-high convergence crossings layout layout-figure test clean
+.PHONY: all rtl synth test-rtl test-python channel dark-vcm-high convergence crossings layout layout-figure test clean
 
 all: rtl layout
 
@@ -35,6 +35,14 @@ synth: $(RTL)
 
 test-rtl: build/rtl/sar_logic_tb.vvp
 	set -o pipefail; $(VVP) -n $< | tee build/rtl/sar_logic_tb.log
+
+# the trim search and the linearity measurement; unittest before 3.12 passes on no tests,
+# so an empty run is failed here
+test-python: $(VENV)/.installed
+	@mkdir -p build/python
+	set -o pipefail; PYTHONPATH=python $(VENV)/bin/python -m unittest discover -s python/tests \
+	  2>&1 | tee build/python/unittest.log
+	@! grep -q "^Ran 0 tests" build/python/unittest.log
 
 # one channel run at typical, with its codes
 channel: rtl
@@ -94,7 +102,7 @@ build/gds/cdac.gds: layout/cdac.py $(VENV)/.installed
 layout-figure: build/gds/cdac.gds
 	$(KLAYOUT_PYTHON) layout/plot_cdac.py
 
-test: rtl synth test-rtl layout
+test: rtl synth test-rtl test-python layout
 	./scripts/run_signoff $(CONFIGS)
 
 clean:

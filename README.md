@@ -102,9 +102,10 @@ Recorded runs outside CI:
 | `make crossings` | each block's shortest bench at ss_hot, ff_hot_low, ss_cold_lowrc and ff_hot_highrc (crossings/daylight_sar.toml) | doc/runs/crossings.txt |
 
 `make test` builds the logic for ngspice's Icarus interface, checks its synthesis,
-runs the logic testbench, draws the DAC array, then runs `signoff run` on each
-configuration in signoff/ side by side and prints signoff/pending. The layout scripts
-use gdstk and numpy from requirements.txt, installed into build/venv. The project needs `signoff`, the sign-off command of the
+runs the logic testbench and the Python tests, draws the DAC array, then runs `signoff
+run` on each configuration in signoff/ side by side and prints signoff/pending. The
+Python code uses gdstk, numpy, scipy and matplotlib from requirements.txt, installed
+into build/venv. The project needs `signoff`, the sign-off command of the
 machine image, to judge it. The last line of a run gives the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every item that failed stands in
 signoff/pending with its reason.
@@ -119,6 +120,7 @@ signoff/pending with its reason.
 | signoff/ | The configurations (daylight_sar, and cdac for the drawn array), the locked limits and the pending list |
 | layout/ | The DAC array in gdstk (cdac.py, `make layout`) and its datasheet picture (plot_cdac.py, `make layout-figure`) |
 | crossings/ | The configuration that adds the crossing corners for `make crossings` |
+| python/ | The daylight_sar package: the trim search (trim.py) and the DNL and INL measurement (linearity.py), with their unittest tests (`make test-python`) |
 | scripts/ | run_signoff, which `make test` calls, and compare_codes for `make convergence` |
 | tests/faults/ | Planted faults, each a patch whose first lines say it is a deliberate test bug |
 | doc/ | The design review, the notes on design failures (failures/), the recorded runs (runs/) and the figures |
@@ -178,3 +180,22 @@ The wrapper has one input vector and two output vectors (controls and code), bec
 ngspice 45's Icarus interface mishandles a port wider than 32 bits. The analog top also
 equalises the preamplifier for a few ns after every falling CLK edge, while a plate
 moves.
+
+## Trim search and linearity
+
+The bridge trim code of a column is chosen by `daylight_sar.trim.search_trim` from two
+fixed programs of input differences, which a model can convert in one call each. A 1 LSB ramp of +/-32 LSB at trim code 8 first finds the carries at codes 256,
+384, 512, 640 and 768. Every one of the 16 trim codes then gets a ramp of 0.25 LSB steps
+over +/-5 LSB around each carry. The carry step is the width of codes 32k-2 to 32k+1 less
+4 LSB, scaled by 31/28 because a bridge error also moves the three sub-DAC codes of the
+span, and it is averaged over the five carries. A straight line is fitted to the 16
+carry steps and the code nearest its zero is chosen. The search takes 3520 conversions a
+column (320 to locate and 3200 for the program). A ramp that does not span its four
+codes, or a carry step that moves less than 0.03 LSB a trim code, fails the search.
+
+`daylight_sar.linearity` gives DNL, end-point INL and missing codes from a code-density
+histogram or from the 1023 transition levels. End codes 0 and 1023 are excluded, and a
+histogram must hold both of them, so that the ramp is known to have overdriven the
+range. A column passes when its worst |DNL| is at most 0.9 LSB and its worst |INL| at
+most 1.5 LSB with no missing code. The set of columns meets the specification's
+linearity row when at least 95 % of them pass and none has a missing code.
