@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test-rtl test-python channel dark-vcm-high convergence crossings layout layout-figure test clean
+.PHONY: all rtl model synth test-rtl test-python channel dark-vcm-high convergence crossings layout layout-figure test clean
 
 all: rtl layout
 
@@ -25,6 +25,18 @@ build/rtl/sar_logic.vvp: rtl/sar_logic_cosim.sv $(RTL)
 build/rtl/sar_logic_tb.vvp: rtl/tb/sar_logic_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# the column model under Verilator, for the model and agreement benches
+MODEL := model/model_random.sv model/sampler_model.sv model/refsw_model.sv model/cdac_model.sv \
+  model/comparator_model.sv model/daylight_sar_model.sv
+VERILATOR ?= verilator
+model: build/model_vl/model_sim
+
+build/model_vl/model_sim: $(MODEL) $(RTL) model/verilator/harness.cpp
+	@mkdir -p build/model_vl
+	$(VERILATOR) --cc --exe --build -O3 -Wno-fatal -Wno-WIDTHEXPAND --top-module daylight_sar_model \
+	  -Mdir build/model_vl/obj -o ../model_sim -CFLAGS -O2 $(MODEL) $(RTL) model/verilator/harness.cpp \
+	  > build/model_vl/build.log 2>&1 || { tail -20 build/model_vl/build.log; exit 1; }
 
 # synthesis check only; the hardened flow is a later part
 synth: $(RTL)
@@ -102,7 +114,7 @@ build/gds/cdac.gds: layout/cdac.py $(VENV)/.installed
 layout-figure: build/gds/cdac.gds
 	$(KLAYOUT_PYTHON) layout/plot_cdac.py
 
-test: rtl synth test-rtl test-python layout
+test: rtl model synth test-rtl test-python layout
 	./scripts/run_signoff $(CONFIGS)
 
 clean:

@@ -4,13 +4,15 @@
 // unselected trim units. While SAMPLE is high TOP follows the sampler, TOPL is held at
 // VCM and the unselected trim plates are precharged to VCM. When SAMPLE falls the
 // charge on every floating node is kept, and each later plate move is solved for the
-// node voltages that keep it. TOP also carries the device charge of the sampler and the
-// preamplifier, which is not linear in its voltage and sets the chord gain.
+// node voltages that keep it. TOP also carries device charge that is not linear in its
+// voltage: while it samples, that of the sampler and the open input switch (qopen); once
+// the preamplifier input, held at VTH until then, has joined it, qhold.
 module cdac_model (
     input  logic       sample,
     input  real        top_drive,
     input  real        topl_drive,
     input  real        vcm,
+    input  real        vth,
     input  real        b9, b8, b7, b6, b5, b4, b3, b2, b1, b0,
     input  logic [3:0] trim,
     input  int         column,
@@ -26,7 +28,8 @@ module cdac_model (
     real cff [COLUMNS][FLOATING][FLOATING];
     real cfd [COLUMNS][FLOATING][DRIVEN];
 
-    // device charge on TOP against its voltage
+    // device charge on TOP against its voltage, sampling and holding
+    real qopen [TABLE];
     real qdev [TABLE];
     int  qdev_points;
     real qdev_start;
@@ -36,6 +39,19 @@ module cdac_model (
     real frozen [FLOATING];
     real volts  [FLOATING];
     int  holds;
+
+    function automatic real open_charge(real volts_top);
+        real position, slope;
+        int  i;
+        if (qdev_points < 2)
+            return 0.0;
+        position = (volts_top - qdev_start) / qdev_step;
+        i = int'($floor(position));
+        if (i < 0) i = 0;
+        if (i > qdev_points - 2) i = qdev_points - 2;
+        slope = (qopen[i + 1] - qopen[i]) / qdev_step;
+        return qopen[i] + slope * (volts_top - qdev_start - i * qdev_step);
+    endfunction
 
     function automatic real device_charge(real volts_top);
         real position;
@@ -188,7 +204,12 @@ module cdac_model (
                 $fatal(1, "cdac_model: bad header in cdac.txt");
             for (int i = 0; i < qdev_points; i++) begin
                 if ($fscanf(fd, "%f", value) != 1)
-                    $fatal(1, "cdac_model: cdac.txt ends in the device charge table");
+                    $fatal(1, "cdac_model: cdac.txt ends in the device charge tables");
+                qopen[i] = value;
+            end
+            for (int i = 0; i < qdev_points; i++) begin
+                if ($fscanf(fd, "%f", value) != 1)
+                    $fatal(1, "cdac_model: cdac.txt ends in the device charge tables");
                 qdev[i] = value;
             end
             for (int c = 0; c < columns; c++) begin
@@ -219,7 +240,7 @@ module cdac_model (
         holds = 0;
     end
 
-    // charge kept at the sampler's opening
+    // charge kept at the sampler's opening, with the preamplifier's own charge at VTH
     always @(negedge sample) begin
         track();
         read_plates();
@@ -227,6 +248,7 @@ module cdac_model (
             frozen[n] = node_charge(n);
             volts[n]  = v[n];
         end
+        frozen[0] += open_charge(v[0]) - device_charge(v[0]) + device_charge(vth) - open_charge(vth);
         holds++;
     end
 

@@ -48,7 +48,8 @@ xsw0 up0 dn0 b0 VREFP VCM VREFN VDDA VSSA refsw_small
 
 * comparator
 xbias IBIAS vbn vbc VDDA VSSA bias
-xpreamp top VTH outp outn eq vbn vbc VDDA VSSA preamp
+xtopsw top preamp_in VTH sample VDDA VSSA topswitch
+xpreamp preamp_in VTH outp outn eq vbn vbc VDDA VSSA preamp
 xlatch outp outn latch_clk cmp cmpb VDDA VSSA latch
 * wire to the logic
 ccmp cmp VSSA 5f

@@ -1,0 +1,76 @@
+"""The agreement bench: the channel's transistors and the column model at the same corner
+and the same inputs, dV 0, 0.4 and 0.75 V on a 1.4 V reset level."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import characterise, column_model, spice
+
+DECK = os.path.join("benches", "agreement.sp")
+BENCH_TRIM = 8
+
+
+def transistor_deck(root):
+    """The bench deck with the kit's library and the cells' own files replaced by the
+    sign-off header and netlist, and every other include written in, as signoff does for a
+    plain deck."""
+    cells = {name.lower() for name in
+             re.findall(r"^\.subckt\s+(\S+)", open(os.environ["SIGNOFF_NETLIST"]).read(), re.M | re.I)}
+
+    def expand(path):
+        lines = []
+        for line in open(os.path.join(root, path)).read().splitlines():
+            include = re.match(r"^\.include\s+(\S+)", line)
+            if line.startswith(".lib "):
+                lines.extend(spice.header_lines())
+            elif include:
+                name = os.path.splitext(os.path.basename(include.group(1)))[0].lower()
+                if not (include.group(1).startswith("spice/") and name in cells):
+                    lines.extend(expand(include.group(1)))
+            elif not line.startswith(".param vdd="):
+                lines.append(line.replace("$ROOT", os.path.abspath(root)))
+        return lines
+
+    text = "\n".join(expand(DECK))
+    return text.replace(".endc", 'echo "characterisation done"\n.endc', 1) + "\n"
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not workdir or not os.path.isdir(workdir):
+        print("agreement: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    model_dir = os.path.join(workdir, "model")
+    os.makedirs(model_dir, exist_ok=True)
+    try:
+        text = spice.run(transistor_deck(root), "channel_rows", workdir)
+        if "agreement rows done" not in text:
+            raise spice.SimulationError("the transistor rows are void")
+        rows = re.findall(r"^row (\d): code (\d+) vrst (\S+) vsig (\S+)$", text, re.M)
+        if len(rows) != 4:
+            raise spice.SimulationError(f"{len(rows)} of 4 transistor rows printed")
+        codes = np.array([int(row[1]) for row in rows])
+        vrst = np.array([float(row[2]) for row in rows])
+        vsig = np.array([float(row[3]) for row in rows])
+
+        characterise.characterise(model_dir, root, mismatch=False)
+        model_codes = column_model.convert(model_dir, 0, BENCH_TRIM, vrst, vsig, noise=False)
+    except (spice.SimulationError, column_model.ModelError, ValueError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+
+    difference = model_codes[1:] - codes[1:]
+    for k in range(1, 4):
+        print(f"agreement: dV {1e3 * (vrst[k] - vsig[k]):.1f} mV: transistors {codes[k]}, "
+              f"model {model_codes[k]}")
+    print(f"max_diff_lsb = {np.abs(difference).max()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+"""The model bench: characterise the blocks at this corner, then run 256 columns of the
+real-number model for FPN, linearity after trim, missing codes and SNDR."""
+
+import os
+import sys
+import time
+
+import numpy as np
+
+from . import characterise, column_model, linearity, trim
+
+LSB = 0.8 / 1024
+COLUMNS = 256
+FPN_ROWS = 64
+FPN_VRST = 1.25
+RAMP_STEPS_PER_LSB = 16
+RAMP_VRST = 1.25
+SNDR_ROWS = 4096
+SNDR_CYCLES = 2039
+SNDR_AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
+
+
+def trim_columns(model_dir, columns):
+    """The production trim search, run on every column at once."""
+    located = trim.locate_program()
+    count = located.conversions
+    column_index = np.repeat(columns, count)
+    codes = column_model.convert(model_dir, column_index, np.tile(located.trim_codes, len(columns)),
+                                 RAMP_VRST, RAMP_VRST - np.tile(located.dv_volts, len(columns)))
+    codes = codes.reshape(len(columns), count)
+    programs = [trim.tester_program(trim.locate(located, codes[i])) for i in range(len(columns))]
+    trims = np.concatenate([p.trim_codes for p in programs])
+    dv = np.concatenate([p.dv_volts for p in programs])
+    column_index = np.concatenate([np.full(p.conversions, c) for p, c in zip(programs, columns)])
+    codes = column_model.convert(model_dir, column_index, trims, RAMP_VRST, RAMP_VRST - dv, seed=2)
+    results = []
+    start = 0
+    for program in programs:
+        results.append(trim.evaluate(program, codes[start:start + program.conversions]))
+        start += program.conversions
+    return results, located.conversions + programs[0].conversions
+
+
+def ramp_linearity(model_dir, columns, trims):
+    """Code density of a slow ramp of dV from below zero to past full scale."""
+    dv = (np.arange(-2 * RAMP_STEPS_PER_LSB, 1026 * RAMP_STEPS_PER_LSB) + 0.5) / RAMP_STEPS_PER_LSB * LSB
+    column_index = np.repeat(columns, dv.size)
+    codes = column_model.convert(model_dir, column_index, np.repeat(trims, dv.size), RAMP_VRST,
+                                 RAMP_VRST - np.tile(dv, len(columns)), seed=3)
+    counts = linearity.code_histogram(codes.reshape(len(columns), dv.size))
+    results = [linearity.linearity_from_histogram(row) for row in counts]
+    return linearity.column_yield(results), dv.size
+
+
+def fpn(model_dir, columns):
+    """Sigma over the columns of each column's mean code, untrimmed, at dark and 25 mV."""
+    figures = {}
+    for name, dv in (("dark", 0.0), ("25mv", 0.025)):
+        column_index = np.repeat(columns, FPN_ROWS)
+        codes = column_model.convert(model_dir, column_index, trim.NOMINAL_TRIM, FPN_VRST,
+                                     FPN_VRST - dv, seed=4 if dv == 0 else 5)
+        means = codes.reshape(len(columns), FPN_ROWS).mean(axis=1)
+        figures[name] = float(np.std(means))
+    return figures
+
+
+def sndr(model_dir, column, trim_code):
+    """Near-Nyquist sine at -0.5 dBFS, coherent, with a new reset level every row."""
+    rng = np.random.default_rng(6)
+    k = np.arange(SNDR_ROWS)
+    dv = 0.4 + SNDR_AMPLITUDE * np.sin(2 * np.pi * SNDR_CYCLES * k / SNDR_ROWS)
+    vrst = rng.uniform(1.1, 1.4, SNDR_ROWS)
+    codes = column_model.convert(model_dir, column, trim_code, vrst, vrst - dv, seed=7)
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = spectrum[SNDR_CYCLES]
+    rest = spectrum[1:].sum() - signal
+    return float(10 * np.log10(signal / rest)), codes
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not workdir or not os.path.isdir(workdir):
+        print("model: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    model_dir = os.path.join(workdir, "model")
+    os.makedirs(model_dir, exist_ok=True)
+    started = time.time()
+    try:
+        figures = characterise.characterise(model_dir)
+        mismatch = figures["columns"] > 1
+        # without mismatch every column is the same draw, so fewer columns tell the same
+        columns = np.arange(COLUMNS if mismatch else 16)
+
+        trims, trim_conversions = trim_columns(model_dir, columns)
+        chosen = np.array([result.code for result in trims])
+        column_yield, ramp_conversions = ramp_linearity(model_dir, columns, chosen)
+        noise = fpn(model_dir, columns)
+        sndr_db, _ = sndr(model_dir, 0, int(chosen[0]))
+    except (characterise.spice.SimulationError, column_model.ModelError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model: {len(columns)} columns, characterisation at {os.environ.get('SIGNOFF_CORNER', '?')}")
+    print(f"model: TOP {figures['c_top_ff']:.1f} fF at 1.2 V, array {figures['c_dac_ff']:.1f} fF")
+    print(f"model: comparator noise {figures['cmp_noise_uv']:.1f} uV from .noise, "
+          f"{figures['cmp_noise_cds_uv']:.1f} uV a decision after the two conversions' "
+          f"cancellation of slow noise (an estimate)")
+    print(f"model: offset mean {figures['offset_mean_mv']:.2f} mV, sigma {figures['offset_sigma_mv']:.2f} mV")
+    print(f"model: kT/C on TOP {figures['ktc_top_uv']:.1f} uV a sample")
+    print(f"model: trim codes chosen {np.bincount(chosen, minlength=16).tolist()} (count of columns at 0..15)")
+    print(f"model: conversions a column: trim {trim_conversions}, ramp {ramp_conversions}, "
+          f"fpn {2 * FPN_ROWS}; sndr {SNDR_ROWS} on one column")
+    print(f"model: worst DNL {column_yield.dnl_lsb.max():.3f} LSB, worst INL {column_yield.inl_lsb.max():.3f} LSB")
+    print(f"model: fpn dark {noise['dark']:.3f} LSB, at 25 mV {noise['25mv']:.3f} LSB")
+    print(f"model: {time.time() - started:.0f} s")
+    print(f"fpn_sigma_lsb = {max(noise.values()):.4f}")
+    print(f"lin_yield_pct = {column_yield.yield_pct:.2f}")
+    print(f"missing_code_columns = {column_yield.missing_code_columns}")
+    print(f"sndr_db = {sndr_db:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
