@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test-rtl channel dark-vcm-high convergence crossings layout layout-figure test clean
+.PHONY: all rtl synth test-rtl test-logic channel dark-vcm-high convergence crossings layout layout-figure test clean
 
 all: rtl layout
 
@@ -35,6 +35,10 @@ synth: $(RTL)
 
 test-rtl: build/rtl/sar_logic_tb.vvp
 	set -o pipefail; $(VVP) -n $< | tee build/rtl/sar_logic_tb.log
+
+# the logic around the ideal column model, and the reset test
+test-logic:
+	IVERILOG=$(IVERILOG) VVP=$(VVP) ./tests/logic/run_logic
 
 # one channel run at typical, with its codes
 channel: rtl

@@ -120,6 +120,7 @@ signoff/pending with its reason.
 | layout/ | The DAC array in gdstk (cdac.py, `make layout`) and its datasheet picture (plot_cdac.py, `make layout-figure`) |
 | crossings/ | The configuration that adds the crossing corners for `make crossings` |
 | scripts/ | run_signoff, which `make test` calls, and compare_codes for `make convergence` |
+| tests/logic/ | The self-checking logic bench around the ideal column model (logic_tb.sv), the Icarus reset test (reset_tb.sv) and run_logic, the logic bench of signoff |
 | tests/faults/ | Planted faults, each a patch whose first lines say it is a deliberate test bug |
 | doc/ | The design review, the notes on design failures (failures/), the recorded runs (runs/) and the figures |
 
