@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model synth test-rtl test-python channel dark-vcm-high convergence crossings layout layout-figure test clean
+.PHONY: all rtl model synth test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure test clean
 
 all: rtl layout
 
@@ -55,6 +55,10 @@ test-python: $(VENV)/.installed
 	set -o pipefail; PYTHONPATH=python $(VENV)/bin/python -m unittest discover -s python/tests \
 	  2>&1 | tee build/python/unittest.log
 	@! grep -q "^Ran 0 tests" build/python/unittest.log
+
+# the logic around the ideal column model, and the reset test
+test-logic:
+	IVERILOG=$(IVERILOG) VVP=$(VVP) ./tests/logic/run_logic
 
 # one channel run at typical, with its codes
 channel: rtl

@@ -122,6 +122,7 @@ signoff/pending with its reason.
 | crossings/ | The configuration that adds the crossing corners for `make crossings` |
 | python/ | The daylight_sar package: the trim search (trim.py) and the DNL and INL measurement (linearity.py), with their unittest tests (`make test-python`) |
 | scripts/ | run_signoff, which `make test` calls, and compare_codes for `make convergence` |
+| tests/logic/ | The self-checking logic bench around the ideal column model (logic_tb.sv), the Icarus reset test (reset_tb.sv) and run_logic, the logic bench of signoff |
 | tests/faults/ | Planted faults, each a patch whose first lines say it is a deliberate test bug |
 | doc/ | The design review, the notes on design failures (failures/), the recorded runs (runs/) and the figures |
 
