@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model synth test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure test clean
+.PHONY: all rtl model synth test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure datasheet-figures test clean
 
 all: rtl layout
 
@@ -117,6 +117,16 @@ build/gds/cdac.gds: layout/cdac.py $(VENV)/.installed
 
 layout-figure: build/gds/cdac.gds
 	$(KLAYOUT_PYTHON) layout/plot_cdac.py
+
+# the datasheet's curves: a model run at tt with mismatch and the comparator at ss_cold
+# over its input, then the plots. A recorded run, not in CI.
+OVERDRIVES := 0.1m,0.2m,0.4m,1m,3m,10m
+datasheet-figures: rtl model layout $(VENV)/.installed
+	rm -rf build/datasheet
+	$(SIGNOFF) sim signoff/daylight_sar.toml model --corner tt --samples 2 --out build/datasheet/model
+	$(SIGNOFF) sim signoff/daylight_sar.toml comparator --corner ss_cold --samples 0 \
+	  --at overdrive=$(OVERDRIVES) --out build/datasheet/comparator
+	$(VENV)/bin/python scripts/datasheet_figures.py
 
 test: rtl model synth test-rtl test-python layout
 	./scripts/run_signoff $(CONFIGS)

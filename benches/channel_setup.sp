@@ -5,7 +5,7 @@
 * input step in units of the array's own: the figure that a channel run used, divided by
 * the gain_e2e that it printed. It takes in the chord of TOP's device charge between VSIG
 * and VRST and the sampler's injection, which an MSB step near VTH misses.
-.param gain_ref=0.93490
+.param gain_ref=0.97431
 .param vcm=0.9 vth=1.06 lsb=0.78125m
 .param vrefp={vcm+0.4/gain_ref} vrefn={vcm-0.4/gain_ref}
 

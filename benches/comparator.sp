@@ -7,6 +7,8 @@ comparator resolving 0.4 mV after a decision of the other sign
 .param vdd=1.8
 .param vth=1.06
 .param vcm=0.9
+* input after the decision of the other sign; the datasheet sweeps it
+.param overdrive=0.4m
 
 * supplies, split by block, the clock buffer counts in none
 vdda vdda 0 {vdd}
@@ -20,7 +22,7 @@ vth inn 0 {vth}
 ib vdda ibias 5u
 
 * top plate, stepped through 1 kohm at the falling edges
-vtop topsrc 0 pwl(0 {vth} 1n {vth} 2n {vth-0.010} 42n {vth-0.010} 42.5n {vth+0.0004}) ac 1
+vtop topsrc 0 pwl(0 {vth} 1n {vth} 2n {vth-0.010} 42n {vth-0.010} 42.5n {vth+overdrive}) ac 1
 rtop topsrc top 1k
 xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
 rtopl topl vcm 10meg

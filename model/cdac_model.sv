@@ -37,7 +37,7 @@ module cdac_model (
     real qdev_slope;
 
     real frozen [FLOATING];
-    real volts  [FLOATING];
+    real last   [FLOATING];
     int  holds;
 
     function automatic real open_charge(real volts_top);
@@ -72,14 +72,11 @@ module cdac_model (
         return node >= 2 && trim[5 - node];
     endfunction
 
+    // each node's whole capacitance, summed once when the values are read
+    real ctotal [COLUMNS][FLOATING];
+
     function automatic real node_capacitance(int node);
-        real total;
-        total = 0.0;
-        for (int m = 0; m < FLOATING; m++)
-            if (m != node) total += cff[column][node][m];
-        for (int d = 0; d < DRIVEN; d++)
-            total += cfd[column][node][d];
-        return total;
+        return ctotal[column][node];
     endfunction
 
     // working node voltages and plate levels
@@ -233,9 +230,17 @@ module cdac_model (
                 end
             $fclose(fd);
         end
+        for (int c = 0; c < COLUMNS; c++)
+            for (int n = 0; n < FLOATING; n++) begin
+                ctotal[c][n] = 0.0;
+                for (int m = 0; m < FLOATING; m++)
+                    if (m != n) ctotal[c][n] += cff[c][n][m];
+                for (int d = 0; d < DRIVEN; d++)
+                    ctotal[c][n] += cfd[c][n][d];
+            end
         for (int n = 0; n < FLOATING; n++) begin
             frozen[n] = 0.0;
-            volts[n]  = 0.9;
+            last[n]   = 0.9;
         end
         holds = 0;
     end
@@ -246,7 +251,7 @@ module cdac_model (
         read_plates();
         for (int n = 0; n < FLOATING; n++) begin
             frozen[n] = node_charge(n);
-            volts[n]  = v[n];
+            last[n]   = v[n];
         end
         frozen[0] += open_charge(v[0]) - device_charge(v[0]) + device_charge(vth) - open_charge(vth);
         holds++;
@@ -255,13 +260,17 @@ module cdac_model (
     // the solve reads its inputs inside tasks, so the list is written out
     always @(sample or top_drive or topl_drive or vcm or b9 or b8 or b7 or b6 or b5 or b4
              or b3 or b2 or b1 or b0 or trim or column or holds) begin
+        // Newton starts from the last solution, which is never more than a plate step away
         for (int n = 0; n < FLOATING; n++)
-            v[n] = volts[n];
+            v[n] = last[n];
         read_plates();
         if (sample)
             track();
-        else
+        else begin
             hold_charge();
+            for (int n = 0; n < FLOATING; n++)
+                last[n] = v[n];
+        end
         top  = v[0];
         topl = v[1];
     end

@@ -4,8 +4,8 @@
 
 * input pair
 * 16/0.5: near weak inversion at 15 uA a side. The area holds flicker noise to about
-* half of the total, at the cost of 30 fF of charge-sharing load on TOP from 0.63 to
-* 1.45 V, which lowers alpha but not the dark level.
+* half of the total, at the cost of 43 to 65 fF of gate charge against voltage. The
+* input switch keeps it off TOP while TOP samples.
 xm1 OUTN INP tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 OUTP INN tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -23,14 +23,19 @@ def transistor_deck(root):
 
     def expand(path):
         lines = []
+        skipping = False
         for line in open(os.path.join(root, path)).read().splitlines():
+            subckt = re.match(r"^\.subckt\s+(\S+)", line, re.I)
+            if subckt and subckt.group(1).lower() in cells:
+                skipping = True
+            if skipping:
+                skipping = not re.match(r"^\.ends", line, re.I)
+                continue
             include = re.match(r"^\.include\s+(\S+)", line)
             if line.startswith(".lib "):
                 lines.extend(spice.header_lines())
             elif include:
-                name = os.path.splitext(os.path.basename(include.group(1)))[0].lower()
-                if not (include.group(1).startswith("spice/") and name in cells):
-                    lines.extend(expand(include.group(1)))
+                lines.extend(expand(include.group(1)))
             elif not line.startswith(".param vdd="):
                 lines.append(line.replace("$ROOT", os.path.abspath(root)))
         return lines

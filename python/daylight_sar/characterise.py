@@ -11,6 +11,7 @@ import numpy as np
 from . import spice
 
 COLUMNS = 256
+OFFSET_INSTANCES = 64
 PORTS = ["top", "topl", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0",
          "t3", "t2", "t1", "t0"]
 FLOATING = ["top", "topl", "t3", "t2", "t1", "t0"]
@@ -33,30 +34,35 @@ def bench_references(root="."):
 
 
 def array_deck(columns):
-    lines = ["model characterisation: array capacitances and preamplifier offsets"]
+    lines = ["model characterisation: array capacitances"]
     lines += spice.header_lines()
-    lines += ["vdda vdda 0 {vdd}", "vth vth 0 1.06",
-              "vinp inp 0 1.06", "veq eq 0 0", "ib vdda ibias 5u",
-              "xbias ibias vbn vbc vdda 0 bias"]
     for c in range(columns):
         nodes = " ".join(f"{p}_{c}" for p in PORTS)
         lines.append(f"xa{c} {nodes} 0 cdac")
         for p in PORTS:
             lines.append(f"v{p}_{c} {p}_{c} 0 dc 0 ac 0")
-        lines.append(f"xp{c} inp vth outp_{c} outn_{c} eq vbn vbc vdda 0 preamp")
     lines += [".control", "set num_threads=1", "set filetype=ascii", "option klu"]
     # one AC run for each floating node, all columns at once
     for node in FLOATING:
         lines += [f"alter @v{node}_{c}[acmag]=1" for c in range(columns)]
         lines += ["ac lin 1 1k 1k", f"write caps_{node}.raw all"]
         lines += [f"alter @v{node}_{c}[acmag]=0" for c in range(columns)]
-    # offsets: output with both inputs at VTH, then 1 mV up
-    outputs = " ".join(f"v(outp_{c})-v(outn_{c})" for c in range(columns))
-    lines += ["op", "let dummy = 0"]
-    lines += [f"write offset_0.raw {' '.join(f'outp_{c} outn_{c}' for c in range(columns))}"]
-    lines += ["alter vinp dc=1.061", "op"]
-    lines += [f"write offset_1.raw {' '.join(f'outp_{c} outn_{c}' for c in range(columns))}"]
     lines += ["echo characterisation done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_deck(instances):
+    lines = ["model characterisation: preamplifier offsets"]
+    lines += spice.header_lines()
+    lines += ["vdda vdda 0 {vdd}", "vth vth 0 1.06", "vinp inp 0 1.06", "veq eq 0 0",
+              "ib vdda ibias 5u", "xbias ibias vbn vbc vdda 0 bias"]
+    lines += [f"xp{c} inp vth outp_{c} outn_{c} eq vbn vbc vdda 0 preamp" for c in range(instances)]
+    outputs = " ".join(f"outp_{c} outn_{c}" for c in range(instances))
+    # output with both inputs at VTH, then 1 mV up
+    lines += [".control", "set num_threads=1", "set filetype=ascii", "option klu",
+              "op", f"write offset_0.raw {outputs}",
+              "alter vinp dc=1.061", "op", f"write offset_1.raw {outputs}",
+              "echo characterisation done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -228,7 +234,16 @@ def characterise(workdir, root=".", mismatch=None):
 
     spice.run(array_deck(columns), "array", workdir)
     cff, cfd = capacitances(workdir, columns)
-    offset, preamp_gain = offsets(workdir, columns)
+    # Each preamplifier instance costs the simulator's parser far more than an array does,
+    # so the columns' offsets are drawn from the mean and sigma of fewer instances.
+    instances = OFFSET_INSTANCES if mismatch else 1
+    spice.run(offset_deck(instances), "offset", workdir)
+    instance_offsets, preamp_gain = offsets(workdir, instances)
+    if mismatch:
+        draw = np.random.default_rng(int(os.environ.get("SIGNOFF_SEED") or 1))
+        offset = draw.normal(instance_offsets.mean(), instance_offsets.std(ddof=1), columns)
+    else:
+        offset = instance_offsets
 
     deck, levels = column_deck(root)
     text = spice.run(deck, "column", workdir)
@@ -269,8 +284,9 @@ def characterise(workdir, root=".", mismatch=None):
         "columns": columns,
         "c_top_ff": c_top * 1e15,
         "c_dac_ff": (cfd[0, 0, :10].sum() + cff[0, 0, 1]) * 1e15,
-        "offset_sigma_mv": float(np.std(offset) * 1e3) if columns > 1 else 0.0,
-        "offset_mean_mv": float(np.mean(offset) * 1e3),
+        "offset_instances": instances,
+        "offset_sigma_mv": float(np.std(instance_offsets, ddof=1) * 1e3) if instances > 1 else 0.0,
+        "offset_mean_mv": float(np.mean(instance_offsets) * 1e3),
         "cmp_noise_uv": noise_total * 1e6,
         "cmp_noise_cds_uv": noise_cds * 1e6,
         "ktc_top_uv": ktc_top * 1e6,

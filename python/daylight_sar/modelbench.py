@@ -47,9 +47,10 @@ def ramp_linearity(model_dir, columns, trims):
     column_index = np.repeat(columns, dv.size)
     codes = column_model.convert(model_dir, column_index, np.repeat(trims, dv.size), RAMP_VRST,
                                  RAMP_VRST - np.tile(dv, len(columns)), seed=3)
-    counts = linearity.code_histogram(codes.reshape(len(columns), dv.size))
+    codes = codes.reshape(len(columns), dv.size)
+    counts = linearity.code_histogram(codes)
     results = [linearity.linearity_from_histogram(row) for row in counts]
-    return linearity.column_yield(results), dv.size
+    return linearity.column_yield(results), dv.size, results, dv, codes[0]
 
 
 def fpn(model_dir, columns):
@@ -93,9 +94,16 @@ def main():
 
         trims, trim_conversions = trim_columns(model_dir, columns)
         chosen = np.array([result.code for result in trims])
-        column_yield, ramp_conversions = ramp_linearity(model_dir, columns, chosen)
+        column_yield, ramp_conversions, columns_linearity, ramp_dv, ramp_codes = \
+            ramp_linearity(model_dir, columns, chosen)
         noise = fpn(model_dir, columns)
-        sndr_db, _ = sndr(model_dir, 0, int(chosen[0]))
+        sndr_db, sndr_codes = sndr(model_dir, 0, int(chosen[0]))
+        # the datasheet's curves
+        np.savez_compressed(os.path.join(workdir, "curves.npz"),
+                            dnl=np.array([c.dnl for c in columns_linearity]),
+                            inl=np.array([c.inl for c in columns_linearity]),
+                            ramp_dv=ramp_dv, ramp_codes=ramp_codes, sndr_codes=sndr_codes,
+                            sndr_cycles=SNDR_CYCLES, trim_codes=chosen)
     except (characterise.spice.SimulationError, column_model.ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -105,7 +113,9 @@ def main():
     print(f"model: comparator noise {figures['cmp_noise_uv']:.1f} uV from .noise, "
           f"{figures['cmp_noise_cds_uv']:.1f} uV a decision after the two conversions' "
           f"cancellation of slow noise (an estimate)")
-    print(f"model: offset mean {figures['offset_mean_mv']:.2f} mV, sigma {figures['offset_sigma_mv']:.2f} mV")
+    print(f"model: preamplifier offset mean {figures['offset_mean_mv']:.2f} mV, sigma "
+          f"{figures['offset_sigma_mv']:.2f} mV over {figures['offset_instances']} instances; "
+          f"the latch's own offset is left out")
     print(f"model: kT/C on TOP {figures['ktc_top_uv']:.1f} uV a sample")
     print(f"model: trim codes chosen {np.bincount(chosen, minlength=16).tolist()} (count of columns at 0..15)")
     print(f"model: conversions a column: trim {trim_conversions}, ramp {ramp_conversions}, "
