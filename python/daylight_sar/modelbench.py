@@ -16,6 +16,7 @@ FPN_VRST = 1.25
 RAMP_STEPS_PER_LSB = 16
 RAMP_VRST = 1.25
 SNDR_ROWS = 4096
+TRIM_HALF_SPAN_LSB = 7.0
 SNDR_CYCLES = 2039
 SNDR_AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 
@@ -28,7 +29,10 @@ def trim_columns(model_dir, columns):
     codes = column_model.convert(model_dir, column_index, np.tile(located.trim_codes, len(columns)),
                                  RAMP_VRST, RAMP_VRST - np.tile(located.dv_volts, len(columns)))
     codes = codes.reshape(len(columns), count)
-    programs = [trim.tester_program(trim.locate(located, codes[i])) for i in range(len(columns))]
+    # 7 LSB each side: an extreme trim code moves a carry by up to about 2 LSB, and the
+    # column's noise needs room beyond that
+    programs = [trim.tester_program(trim.locate(located, codes[i]), half_span_lsb=TRIM_HALF_SPAN_LSB)
+                for i in range(len(columns))]
     trims = np.concatenate([p.trim_codes for p in programs])
     dv = np.concatenate([p.dv_volts for p in programs])
     column_index = np.concatenate([np.full(p.conversions, c) for p, c in zip(programs, columns)])

@@ -1,0 +1,111 @@
+Real-number model
+=================
+
+The model (model/) is the column as real numbers around the unchanged logic,
+rtl/sar_logic.sv. It is SystemVerilog with one module a block, and it runs in Icarus for
+the logic bench and under Verilator (``make model``) for the model and agreement benches.
+Its parameters come from block simulations that the model bench itself makes at the
+corner it runs, through the sign-off header and netlist, so no figure of an earlier run
+is typed in.
+
+Equations
+---------
+
+The array is held as charge on its floating nodes: TOP, TOPL and the far plates of the
+unselected trim units. Every capacitance between a floating node and another node comes
+from the extracted array. TOP also carries device charge that is not linear in its
+voltage. While TOP samples, that is the sampler's and the open input switch's charge,
+q_open(V). Once the preamplifier input has joined TOP, it is q_hold(V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What the model does
+   * - 1. VRST sample
+     - While SAMPLE is high, TOP = VIN + inj(VIN) + n_kTC, TOPL = VCM + inj_L + n_kTC,L,
+       and unselected trim plates sit at VCM. When SAMPLE falls, the charge on each
+       floating node is kept, and the preamplifier's own charge at VTH,
+       q_hold(VTH) - q_open(VTH), is added to TOP.
+   * - Conversion 1
+     - Each plate is VREFP, VCM or VREFN from its up and dn. After each plate move the node
+       voltages are found by Newton's method so that every floating node keeps its charge.
+       At each rising CLK edge, cmp = TOP + offset + n_cmp > VTH.
+   * - 2. Reversal and VSIG sample
+     - The logic reverses the plates. TOP samples VSIG as in step 1.
+   * - 3. Return to VCM
+     - The plates return, so TOP = VTH + (VREF - dV) + the first residue + the offset.
+   * - 4. Conversion 2
+     - As conversion 1. DCDS is the logic's complement of D2.
+
+A row's result is therefore the chord of TOP's charge between VSIG and VRST over the
+array's own weights, as the transistors give it.
+
+Characterisation
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source, at the model's corner
+   * - Array capacitances, each column
+     - AC currents into every port of the extracted array at 1 kHz, one run for each
+       floating node, 256 instances in one deck with their own mismatch draws (one
+       instance without mismatch)
+   * - q_open(V), q_hold(V)
+     - TOP ramped from 0.25 to 1.65 V over 1.4 us by a source, with the sampler open, eq
+       high, the array, trim switches, input switch and preamplifier, once with the input
+       switch open and once joined. The charge into TOP less that into the plates' and
+       TOPL's sources is the device charge.
+   * - inj(VIN), inj_L
+     - Sampler, array, trim switches, open input switch and preamplifier, sampling 12
+       levels from 0.3 to 1.45 V, TOP 10 ns after the opening less VIN, as a cubic
+   * - Comparator offset
+     - Operating points of 64 preamplifiers with mismatch, at VTH and 1 mV above. The 256
+       columns draw from a normal distribution with their mean and sigma. The latch's
+       own offset is left out.
+   * - Comparator noise
+     - .noise of the preamplifier loaded by the latch, referred to its input, with noise
+       below the CDS interval weighted by (2 pi f T)^2 / (1 + (2 pi f T)^2), T = 520 ns,
+       because the two conversions of a row cancel it. This is an estimate. The latch's
+       own noise is left out.
+   * - kT/C
+     - kT over TOP's whole capacitance at 1.2 V while sampling, and over TOPL's
+   * - References
+     - VREFP and VREFN from gain_ref in benches/channel_setup.sp, VCM 0.9 V, VTH 1.06 V
+
+The model leaves out the settling of the plates, the sampler and the preamplifier, which
+the channel bench shows to be complete (VSIG settling 0.0003 LSB at tt), and the
+latch's memory.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+     - Conversions a column
+   * - Trim
+     - The production trim search (python/daylight_sar/trim.py) at VRST 1.25 V, noise on
+     - 3520
+   * - lin_yield_pct, missing_code_columns
+     - Code density of a ramp of dV from -2 to 1026 LSB, 16 steps an LSB, VRST 1.25 V,
+       each column at its own trim code, noise on; DNL and INL as in
+       python/daylight_sar/linearity.py
+     - 16448
+   * - fpn_sigma_lsb
+     - Untrimmed (code 8), 64 noisy rows at dV 0 and 64 at 25 mV, VRST 1.25 V. The sigma
+       over the columns of each column's mean code, the larger of the two
+     - 128
+   * - sndr_db
+     - Column 0 at its trim code, 4096 rows, a sine of 2039 cycles (0.498 of the row
+       rate) at -0.5 dBFS about dV 0.4 V, VRST drawn uniformly from 1.1 to 1.4 V each
+       row, VSIG = VRST - dV, noise on
+     - 4096 on one column
+
+A run with mismatch converts 256 columns, about 5.1 million conversions. At the
+nominal corners every column is the same draw, so 16 columns are run. Under Verilator a
+conversion takes about 46 us on one core.
