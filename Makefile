@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test-rtl channel dark-vcm-high convergence crossings layout layout-figure test clean
+.PHONY: all rtl synth flow test-rtl channel dark-vcm-high convergence crossings layout layout-figure test clean
 
 all: rtl layout
 
@@ -26,12 +26,16 @@ build/rtl/sar_logic_tb.vvp: rtl/tb/sar_logic_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
-# synthesis check only; the hardened flow is a later part
+# synthesis check only
 synth: $(RTL)
 	@mkdir -p build/synth
 	TMPDIR=/tmp $(YOSYS) -q -l build/synth/yosys.log \
 	  -p "read_slang $(RTL); synth -top sar_logic; check -assert; stat" > /dev/null
 	@grep -A30 "Printing statistics" build/synth/yosys.log | grep -E "cells|DFF" | head -5
+
+# the logic through the stock OpenROAD flow, timed at slow and fast Liberty
+flow:
+	flow/harden
 
 test-rtl: build/rtl/sar_logic_tb.vvp
 	set -o pipefail; $(VVP) -n $< | tee build/rtl/sar_logic_tb.log

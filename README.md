@@ -115,6 +115,7 @@ signoff/pending with its reason.
 |---|---|
 | spice/ | One subcircuit a block: sampler, cdac, refsw, trimsw, preamp, latch, bias, the logic's ngspice wrapper and the analog top daylight_sar.sp |
 | rtl/ | The CDS sequencer and SAR register (sar_logic.sv), its d_cosim wrapper and its testbench |
+| flow/ | The logic's configuration for the stock OpenROAD flow, its SDC and the script that hardens and times it (`make flow`, doc/flow.rst) |
 | benches/ | ngspice decks: channel, channel35, comparator, comparator_noise, comparator_memory, comparator_offset, sampler, refsw, vcm_return, trimsw, cdac_carry, and the pixel model |
 | signoff/ | The configurations (daylight_sar, and cdac for the drawn array), the locked limits and the pending list |
 | layout/ | The DAC array in gdstk (cdac.py, `make layout`) and its datasheet picture (plot_cdac.py, `make layout-figure`) |
