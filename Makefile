@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model synth test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure datasheet-figures test clean
+.PHONY: all rtl model synth flow test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure datasheet-figures test clean
 
 all: rtl layout
 
@@ -38,12 +38,16 @@ build/model_vl/model_sim: $(MODEL) $(RTL) model/verilator/harness.cpp
 	  -Mdir build/model_vl/obj -o ../model_sim -CFLAGS -O2 $(MODEL) $(RTL) model/verilator/harness.cpp \
 	  > build/model_vl/build.log 2>&1 || { tail -20 build/model_vl/build.log; exit 1; }
 
-# synthesis check only; the hardened flow is a later part
+# synthesis check only
 synth: $(RTL)
 	@mkdir -p build/synth
 	TMPDIR=/tmp $(YOSYS) -q -l build/synth/yosys.log \
 	  -p "read_slang $(RTL); synth -top sar_logic; check -assert; stat" > /dev/null
 	@grep -A30 "Printing statistics" build/synth/yosys.log | grep -E "cells|DFF" | head -5
+
+# the logic through the stock OpenROAD flow, timed at slow and fast Liberty
+flow:
+	flow/harden
 
 test-rtl: build/rtl/sar_logic_tb.vvp
 	set -o pipefail; $(VVP) -n $< | tee build/rtl/sar_logic_tb.log
