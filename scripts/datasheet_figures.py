@@ -26,7 +26,9 @@ def transfer_and_linearity(curves):
     axes[0].set_title("Transfer, column 0, VRST 1.25 V")
     codes = np.arange(1024)
     for name, axis in (("dnl", axes[1]), ("inl", axes[2])):
-        values = curves[name]
+        # the end codes have no DNL or INL, so their columns are all NaN
+        values = curves[name][:, 1:-1]
+        codes = np.arange(1, 1023)
         axis.fill_between(codes, np.nanmin(values, axis=0), np.nanmax(values, axis=0),
                           color="0.8", lw=0, label="range over 256 columns")
         axis.plot(codes, values[0], lw=0.5, label="column 0")
