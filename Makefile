@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model synth flow test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure datasheet-figures test clean
+.PHONY: all rtl model synth flow test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure datasheet-figures results test clean
 
 all: rtl layout
 
@@ -131,6 +131,10 @@ datasheet-figures: rtl model layout $(VENV)/.installed
 	$(SIGNOFF) sim signoff/daylight_sar.toml comparator --corner ss_cold --samples 0 \
 	  --at overdrive=$(OVERDRIVES) --out build/datasheet/comparator
 	$(VENV)/bin/python scripts/datasheet_figures.py
+
+# the datasheet's table of every row, from the last whole run of make test
+results:
+	$(PYTHON) scripts/results_table.py
 
 test: rtl model synth test-rtl test-python layout
 	./scripts/run_signoff $(CONFIGS)

@@ -251,6 +251,61 @@ Revised plan
        edge of c13.
      - RTL testbench schedule check, channel at ss_cold.
 
+Model and input switch
+----------------------
+
+The real-number model found the first item below, and the input switch that mends it
+changes the architecture, so the switch was reviewed by working its cases through the
+row schedule before the channel ran again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - M1
+     - serious
+     - The preamplifier's gate charge (43 to 65 fF against voltage, peaking near
+       0.95 V) sat on TOP while TOP sampled, so a row's chord depended on where VRST and
+       VSIG fell. The model gave a worst INL of 1.59 LSB and 49.7 dB SNDR at tt; the
+       channel read dV 0.4 V as 514 from 1.1 V and 509 from 1.4 V.
+     - An input switch (topswitch) holds the preamplifier input at VTH while SAMPLE is
+       high and joins it to TOP about 2 ns after the sampler opens (failure note
+       top_device_charge). References set again from the end-to-end gain.
+     - model ``lin_yield_pct`` and ``sndr_db``, channel ``cds_error_lsb``, agreement
+   * - M2
+     - minor
+     - 256 mismatched preamplifiers in one deck took 11 minutes to parse, past the
+       model's 5-minute budget.
+     - 64 instances. The columns draw their offsets from those instances' mean and
+       sigma.
+     - model bench time in its log
+   * - M3
+     - minor
+     - The trim search's fine ramps, 5 LSB each side of a located carry, missed the
+       carry at trim code 15 in one mismatch sample.
+     - 7 LSB each side.
+     - model bench at tt with mismatch
+   * - M4
+     - minor
+     - The routed logic's clock-to-output delay is 2.87 ns at the slow Liberty, twice
+       the estimate of a flop and a buffer.
+     - The channel benches take the routed delays (spice/logic_delay.sp, written by
+       flow/harden, which fails when they go stale).
+     - channel ``t_cds_us`` at ss_cold
+
+Cases worked through for the switch: the hold switch opens as soon as SAMPLE falls and
+the join closes about 2 ns later, so VTH is never joined to TOP. The join settles in
+about 0.1 ns on the preamplifier's input, against 20 ns before the first decision of
+either conversion. The input's kT/C at the hold switch's opening is shared onto TOP as
+about 14 uV, below the sampler's own. While RST_N is low, SAMPLE is high, so the input
+is held at VTH. The comparator, comparator_memory and comparator_noise benches load the
+preamplifier through 1 kOhm instead of the switch, whose 1.5 kOhm is of the same order.
+
 Mismatch
 --------
 

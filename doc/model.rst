@@ -89,8 +89,9 @@ Measurements
      - Measurement
      - Conversions a column
    * - Trim
-     - The production trim search (python/daylight_sar/trim.py) at VRST 1.25 V, noise on
-     - 3520
+     - The production trim search (python/daylight_sar/trim.py) at VRST 1.25 V, noise on,
+       fine ramps of 7 LSB each side of each carry
+     - 4800
    * - lin_yield_pct, missing_code_columns
      - Code density of a ramp of dV from -2 to 1026 LSB, 16 steps an LSB, VRST 1.25 V,
        each column at its own trim code, noise on; DNL and INL as in
@@ -106,6 +107,6 @@ Measurements
        row, VSIG = VRST - dV, noise on
      - 4096 on one column
 
-A run with mismatch converts 256 columns, about 5.1 million conversions. At the
+A run with mismatch converts 256 columns, about 5.5 million conversions. At the
 nominal corners every column is the same draw, so 16 columns are run. Under Verilator a
 conversion takes about 46 us on one core.

@@ -40,21 +40,9 @@ module cdac_model (
     real last   [FLOATING];
     int  holds;
 
-    function automatic real open_charge(real volts_top);
-        real position, slope;
-        int  i;
-        if (qdev_points < 2)
-            return 0.0;
-        position = (volts_top - qdev_start) / qdev_step;
-        i = int'($floor(position));
-        if (i < 0) i = 0;
-        if (i > qdev_points - 2) i = qdev_points - 2;
-        slope = (qopen[i + 1] - qopen[i]) / qdev_step;
-        return qopen[i] + slope * (volts_top - qdev_start - i * qdev_step);
-    endfunction
-
-    function automatic real device_charge(real volts_top);
-        real position;
+    // linear between table points, the holding table's slope kept for Newton
+    function automatic real table_charge(bit holding, real volts_top);
+        real position, low, high;
         int  i;
         if (qdev_points < 2) begin
             qdev_slope = 0.0;
@@ -64,8 +52,19 @@ module cdac_model (
         i = int'($floor(position));
         if (i < 0) i = 0;
         if (i > qdev_points - 2) i = qdev_points - 2;
-        qdev_slope = (qdev[i + 1] - qdev[i]) / qdev_step;
-        return qdev[i] + qdev_slope * (volts_top - qdev_start - i * qdev_step);
+        low  = holding ? qdev[i] : qopen[i];
+        high = holding ? qdev[i + 1] : qopen[i + 1];
+        if (holding)
+            qdev_slope = (high - low) / qdev_step;
+        return low + (high - low) / qdev_step * (volts_top - qdev_start - i * qdev_step);
+    endfunction
+
+    function automatic real open_charge(real volts_top);
+        return table_charge(1'b0, volts_top);
+    endfunction
+
+    function automatic real device_charge(real volts_top);
+        return table_charge(1'b1, volts_top);
     endfunction
 
     function automatic bit selected(int node);

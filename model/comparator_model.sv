@@ -22,13 +22,12 @@ module comparator_model (
     int  noise_on;
     longint unsigned state;
 
-    function automatic real normal();
-        real u1, u2;
+    function automatic real draw();
+        longint unsigned first;
         state = next_state(state);
-        u1 = uniform(state);
+        first = state;
         state = next_state(state);
-        u2 = uniform(state);
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+        return normal(first, state);
     endfunction
 
     initial begin
@@ -63,7 +62,7 @@ module comparator_model (
 
     always @(posedge clk) begin
         real noise;
-        noise = (noise_on != 0) ? noise_rms * normal() : 0.0;
+        noise = (noise_on != 0) ? noise_rms * draw() : 0.0;
         if (rst_n)
             cmp <= top + offset[column] + noise > vth;
     end

@@ -14,6 +14,11 @@ package model_random;
         return (real'(mixed >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
+    // a normal draw from two successive states
+    function automatic real normal(longint unsigned first, longint unsigned second);
+        return $sqrt(-2.0 * $ln(uniform(first))) * $cos(6.283185307179586 * uniform(second));
+    endfunction
+
     function automatic longint unsigned seed_state(int seed, int stream);
         longint unsigned x = 64'h9E3779B97F4A7C15 ^ (longint'(seed) << 20) ^ longint'(stream);
         for (int i = 0; i < 8; i++)

@@ -25,13 +25,12 @@ module sampler_model (
     real noise_topl;
     longint unsigned state;
 
-    function automatic real normal();
-        real u1, u2;
+    function automatic real draw();
+        longint unsigned first;
         state = next_state(state);
-        u1 = uniform(state);
+        first = state;
         state = next_state(state);
-        u2 = uniform(state);
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+        return normal(first, state);
     endfunction
 
     initial begin
@@ -62,8 +61,8 @@ module sampler_model (
 
     always @(posedge sample) begin
         if (noise_on != 0) begin
-            noise_top  = ktc_top * normal();
-            noise_topl = ktc_topl * normal();
+            noise_top  = ktc_top * draw();
+            noise_topl = ktc_topl * draw();
         end
     end
 

@@ -1,0 +1,215 @@
+daylight-sar datasheet
+======================
+
+daylight-sar is a one-column-wide 10-bit SAR ADC hard macro for the column-parallel
+readout of a CMOS image sensor, in SKY130 at 1.8 V. In each 1.0 us row at 25 MHz it
+samples a pixel's reset level VRST and signal level VSIG on the top plate of its
+capacitor DAC and delivers DCDS, the code of VRST minus VSIG. Pixel reset noise and the
+comparator offset are cancelled inside the DAC by reference-reversal CDS. After the
+reset conversion every plate but the MSB's is set to the reference opposite its
+decision while VSIG is sampled. The plates then return to VCM, and a second conversion
+of the top plate, complemented, gives the difference.
+
+Block diagram
+-------------
+
+::
+
+                 VREFP VCM VREFN                    TRIM[3:0]
+                        |                               |
+             +----------+-----------+           +-------+-------+
+             |  refsw x10 (B9..B0)  |<-UP,DN-+  |    trimsw     |
+             +----------+-----------+        |  +-------+-------+
+                        |                    |          |
+ VIN --[sampler]-- TOP =[cdac 5+5 split, bridge, trim bank]= TOPL --[sampler]-- VCM
+                    |                        |
+              [topswitch]                    |
+                    |                        |
+                    +--[preamp]--[latch]-- CMP --> [sar_logic] --> DCDS[9:0], VALID
+                  VTH --^    ^                        ^
+              IBIAS --[bias] +-- CLK              CLK, RST_N, ROW_START
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - sampler
+     - Transmission gate from VIN to TOP with a MIM-boosted NMOS gate, and a gate from
+       VCM to TOPL, both closed while SAMPLE is high
+   * - cdac
+     - 5+5 split array of 4.1 um cap_mim_m3_1 units with a bridge and a 4-bit binary
+       trim bank on TOPL, drawn in common centroid, 20.0 x 153.0 um
+   * - refsw
+     - Three-level bottom-plate switches with break-before-make, in three sizes
+   * - trimsw
+     - Static switches that ground the far plates of the selected trim units
+   * - topswitch
+     - Holds the preamplifier input at VTH while TOP samples, and joins it to TOP about
+       2 ns after the sampler opens
+   * - preamp, latch
+     - Diode-loaded NMOS preamplifier (gain about 9.4, 30 uA) and a StrongARM latch
+   * - bias
+     - Cascode NMOS mirror fed by IBIAS
+   * - sar_logic
+     - CDS sequencer and SAR register, hardened with sky130_fd_sc_hd (doc/flow.rst)
+
+.. image:: figures/cdac_layout.png
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - Analog supply, 1.71 to 1.89 V
+   * - VDDD, VSSD
+     - supply
+     - Logic supply, on the same range
+   * - VIN
+     - analog in
+     - Column line from the pixel's source follower
+   * - VREFP, VCM, VREFN
+     - analog in
+     - DAC references
+   * - VTH
+     - analog in
+     - Comparator threshold
+   * - IBIAS
+     - analog in
+     - Bias current, 5 uA into the pin
+   * - CLK
+     - in
+     - 25 MHz clock (35 MHz for the stretch row time)
+   * - RST_N
+     - in
+     - Asynchronous reset, active low
+   * - ROW_START
+     - in
+     - Starts a row at the rising CLK edge that samples it high
+   * - TRIM[3:0]
+     - in
+     - Bridge trim code, static, changed only between rows
+   * - DCDS[9:0]
+     - out
+     - Result, valid while VALID is high
+   * - VALID
+     - out
+     - One-cycle pulse with each result
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supplies
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -20 to 85 C
+   * - VCM
+     - 0.90 V
+   * - VREFP, VREFN
+     - VCM + 0.4 V/g and VCM - 0.4 V/g with g = 0.97431, 1.3105 and 0.4895 V. The factor
+       g is the end-to-end gain at tt that the references absorb (benches/channel_setup.sp).
+       The MSB step near VTH gives alpha = 0.937, lower, because it leaves out the chord
+       of TOP's charge and the sampler's injection.
+   * - VTH
+     - 1.06 V
+   * - VRST
+     - 1.1 to 1.4 V
+   * - VSIG
+     - 0.3 to 1.4 V, dV = VRST - VSIG from 0 to 0.8 V
+   * - Trim code
+     - Chosen per column by the production trim search (python/daylight_sar/trim.py).
+       Code 8 is the bridge's centre. The model's search picked codes 5 to 10 over 256
+       mismatched columns at tt.
+
+The transfer is dV = (DCDS + 1/2) LSB with LSB = 0.78125 mV. DCDS is 0 at or below
+dV = 0 and 1023 at or beyond full scale, and a reset level below VTH reads 1023.
+
+Input requirements
+------------------
+
+After the reversal, TOP can sit 0.72 V above VSIG (VRST 1.4 V, dV 0.75 V). The column
+must drive that charge-sharing step on about 1.2 pF to within LSB/4 in the 80 ns VSIG
+window at 25 MHz, and in 57 ns at 35 MHz. The benches use a 4/0.5
+nfet_01v8 follower with a 40 uA sink and a 1 pF column line, which settles to 0.0003 LSB
+at tt. The next reset level may be applied during conversion 2 of the row before, and the
+signal level during conversion 1.
+
+ROW_START is sampled at the rising CLK edge. The hardened logic is timed for ROW_START
+and RST_N launched 1 to 3 ns after a falling CLK edge, so they are stable from about
+17 ns before the sampling edge to 1 ns after the next falling edge. A ROW_START during
+a row is ignored. It is honoured from idle or in the row's last cycle, so rows can run
+back to back.
+
+The first row after power-up is a dummy. The sampler's boost capacitor is charged only
+while the sampler is open, and in channel35 at ss_cold the first row read 0.4 V as 493
+instead of about 511.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Step
+   * - c0, rising edge
+     - ROW_START sampled high; the row starts
+   * - c0, falling edge
+     - The sampler opens on VRST; the preamplifier joins TOP 2 ns later
+   * - c1 to c10
+     - Conversion 1, one decision a rising edge, the plate moves at the falling edge
+   * - c10, falling edge
+     - Plates reversed, sampler closed onto VIN, preamplifier held at VTH, eq asserted
+   * - c12, falling edge
+     - The sampler opens on VSIG (80 ns window)
+   * - c13
+     - Plates return to VCM at the rising edge, eq released at the falling edge
+   * - c14 to c23
+     - Conversion 2
+   * - c23, falling edge
+     - DCDS and VALID, 940 ns after c0; the sampler closes for the next row
+   * - c24
+     - Spare, or c0 of the next row
+
+CLK to the logic's outputs, routed, with a 5 % derate: 2.87 ns at the slow Liberty,
+1.39 ns at typical and 0.94 ns at fast (doc/flow.rst). The channel benches use these
+delays.
+
+Performance
+-----------
+
+Every row of the specification and of the project at each corner, from the last whole
+sign-off run. A row with samples gives one value a fixed-seed mismatch sample. The
+model's figures come from the real-number model characterised at the same corner
+(doc/model.rst). Open rows stand in signoff/pending with their reasons.
+
+.. include:: results.rst
+
+Curves
+------
+
+.. image:: figures/transfer_dnl_inl.png
+
+Transfer of column 0 and DNL and INL over 256 mismatched columns after trim, at tt (model,
+mismatch sample 1 of ``make datasheet-figures``).
+
+.. image:: figures/sndr_spectrum.png
+
+Spectrum of 4096 rows of column 0 with a -0.5 dBFS sine near Nyquist and a new reset
+level every row, at tt (model, same run).
+
+.. image:: figures/comparator_resolve.png
+
+CLK to Q of the preamplifier and latch loaded by the DAC, after a decision of the other
+sign, at ss_cold (schematic, comparator bench of ``make datasheet-figures``).
