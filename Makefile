@@ -95,7 +95,7 @@ convergence: rtl layout
 # Each block's shortest bench at the crossings of the supply, temperature, process and
 # passive ranges that the sign-off corners leave out. A recorded run, not in CI.
 CROSSINGS := ss_hot ff_hot_low ss_cold_lowrc ff_hot_highrc
-CROSSING_BENCHES := sampler refsw vcm_return trimsw comparator comparator_memory comparator_noise
+CROSSING_BENCHES := sampler refsw vcm_return trimsw topswitch comparator comparator_memory comparator_noise
 crossings: rtl layout
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \

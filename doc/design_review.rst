@@ -305,6 +305,11 @@ either conversion. The input's kT/C at the hold switch's opening is shared onto 
 about 14 uV, below the sampler's own. While RST_N is low, SAMPLE is high, so the input
 is held at VTH. The comparator, comparator_memory and comparator_noise benches load the
 preamplifier through 1 kOhm instead of the switch, whose 1.5 kOhm is of the same order.
+The topswitch bench holds the order of the edges as rows: the join turns on 1.9 ns or
+more after the sampler and the hold are off and turns off 1.9 ns or more before the hold
+closes again, and it is on 4.0 ns or less after SAMPLE falls (``signoff sim`` at the three
+corners, schematic). At the four crossings of ``make crossings`` the same bench reads
+1.93 ns and 4.13 ns at worst; the other blocks' crossings were not run again.
 
 Mismatch
 --------
