@@ -4,15 +4,14 @@
 // unselected trim units. While SAMPLE is high TOP follows the sampler, TOPL is held at
 // VCM and the unselected trim plates are precharged to VCM. When SAMPLE falls the
 // charge on every floating node is kept, and each later plate move is solved for the
-// node voltages that keep it. TOP also carries device charge that is not linear in its
-// voltage: while it samples, that of the sampler and the open input switch (qopen); once
-// the preamplifier input, held at VTH until then, has joined it, qhold.
+// node voltages that keep it. The sampler gives the levels that TOP and TOPL hold once
+// it has opened and the preamplifier input has joined TOP. TOP then carries device
+// charge that is not linear in its voltage (qdev: sampler, input switch, preamplifier).
 module cdac_model (
     input  logic       sample,
     input  real        top_drive,
     input  real        topl_drive,
     input  real        vcm,
-    input  real        vth,
     input  real        b9, b8, b7, b6, b5, b4, b3, b2, b1, b0,
     input  logic [3:0] trim,
     input  int         column,
@@ -28,8 +27,7 @@ module cdac_model (
     real cff [COLUMNS][FLOATING][FLOATING];
     real cfd [COLUMNS][FLOATING][DRIVEN];
 
-    // device charge on TOP against its voltage, sampling and holding
-    real qopen [TABLE];
+    // device charge on TOP against its voltage
     real qdev [TABLE];
     int  qdev_points;
     real qdev_start;
@@ -40,9 +38,9 @@ module cdac_model (
     real last   [FLOATING];
     int  holds;
 
-    // linear between table points, the holding table's slope kept for Newton
-    function automatic real table_charge(bit holding, real volts_top);
-        real position, low, high;
+    // linear between table points, the slope kept for Newton
+    function automatic real device_charge(real volts_top);
+        real position;
         int  i;
         if (qdev_points < 2) begin
             qdev_slope = 0.0;
@@ -52,19 +50,8 @@ module cdac_model (
         i = int'($floor(position));
         if (i < 0) i = 0;
         if (i > qdev_points - 2) i = qdev_points - 2;
-        low  = holding ? qdev[i] : qopen[i];
-        high = holding ? qdev[i + 1] : qopen[i + 1];
-        if (holding)
-            qdev_slope = (high - low) / qdev_step;
-        return low + (high - low) / qdev_step * (volts_top - qdev_start - i * qdev_step);
-    endfunction
-
-    function automatic real open_charge(real volts_top);
-        return table_charge(1'b0, volts_top);
-    endfunction
-
-    function automatic real device_charge(real volts_top);
-        return table_charge(1'b1, volts_top);
+        qdev_slope = (qdev[i + 1] - qdev[i]) / qdev_step;
+        return qdev[i] + qdev_slope * (volts_top - qdev_start - i * qdev_step);
     endfunction
 
     function automatic bit selected(int node);
@@ -200,12 +187,7 @@ module cdac_model (
                 $fatal(1, "cdac_model: bad header in cdac.txt");
             for (int i = 0; i < qdev_points; i++) begin
                 if ($fscanf(fd, "%f", value) != 1)
-                    $fatal(1, "cdac_model: cdac.txt ends in the device charge tables");
-                qopen[i] = value;
-            end
-            for (int i = 0; i < qdev_points; i++) begin
-                if ($fscanf(fd, "%f", value) != 1)
-                    $fatal(1, "cdac_model: cdac.txt ends in the device charge tables");
+                    $fatal(1, "cdac_model: cdac.txt ends in the device charge table");
                 qdev[i] = value;
             end
             for (int c = 0; c < columns; c++) begin
@@ -244,7 +226,7 @@ module cdac_model (
         holds = 0;
     end
 
-    // charge kept at the sampler's opening, with the preamplifier's own charge at VTH
+    // charge kept at the sampler's opening
     always @(negedge sample) begin
         track();
         read_plates();
@@ -252,7 +234,6 @@ module cdac_model (
             frozen[n] = node_charge(n);
             last[n]   = v[n];
         end
-        frozen[0] += open_charge(v[0]) - device_charge(v[0]) + device_charge(vth) - open_charge(vth);
         holds++;
     end
 

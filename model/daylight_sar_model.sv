@@ -86,7 +86,6 @@ module daylight_sar_model (
         .top_drive  (top_drive),
         .topl_drive (topl_drive),
         .vcm        (vcm),
-        .vth        (vth),
         .b9 (plate[9]), .b8 (plate[8]), .b7 (plate[7]), .b6 (plate[6]), .b5 (plate[5]),
         .b4 (plate[4]), .b3 (plate[3]), .b2 (plate[2]), .b1 (plate[1]), .b0 (plate[0]),
         .trim       (trim),

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
 // Top-plate sampler: TOP tracks VIN and TOPL is held at VCM while SAMPLE is high. The
-// value each node keeps when SAMPLE falls carries the switch's charge injection and a
-// kT/C draw. The draw is made when SAMPLE rises, which is the same in distribution and
-// keeps the held value a plain function of VIN.
+// value each node keeps once SAMPLE has fallen and the preamplifier has joined TOP is
+// VIN or VCM plus a step, tabulated against VIN, that carries the switches' injection
+// and the preamplifier's charge, and a kT/C draw. The draw is made when SAMPLE rises,
+// which is the same in distribution and keeps the held value a plain function of VIN.
 module sampler_model (
     input  logic sample,
     input  real  vin,
@@ -14,9 +15,13 @@ module sampler_model (
 
     import model_random::*;
 
-    // injection on TOP as a cubic in VIN, volts
-    real inj_top [4];
-    real inj_topl;
+    // held steps on TOP and TOPL against VIN, volts
+    localparam int POINTS = 64;
+    real step_top [POINTS];
+    real step_topl [POINTS];
+    int  points;
+    real grid_start;
+    real grid_step;
     real ktc_top;
     real ktc_topl;
     int  noise_on;
@@ -33,12 +38,25 @@ module sampler_model (
         return normal(first, state);
     endfunction
 
+    function automatic real held_step(bit on_top, real volts);
+        real position, low, high;
+        int  i;
+        if (points < 2)
+            return 0.0;
+        position = (volts - grid_start) / grid_step;
+        i = int'($floor(position));
+        if (i < 0) i = 0;
+        if (i > points - 2) i = points - 2;
+        low  = on_top ? step_top[i] : step_topl[i];
+        high = on_top ? step_top[i + 1] : step_topl[i + 1];
+        return low + (high - low) * (position - i);
+    endfunction
+
     initial begin
         string dir;
         int fd, seed, count;
-        real inj0, inj1, inj2, inj3;
-        inj_top  = '{0.0, 0.0, 0.0, 0.0};
-        inj_topl = 0.0;
+        real value;
+        points   = 0;
         ktc_top  = 0.0;
         ktc_topl = 0.0;
         noise_on = 0;
@@ -46,10 +64,17 @@ module sampler_model (
         if ($value$plusargs("model_dir=%s", dir)) begin
             fd = $fopen({dir, "/sampler.txt"}, "r");
             if (fd == 0) $fatal(1, "sampler_model: no %s/sampler.txt", dir);
-            count = $fscanf(fd, "%f %f %f %f %f %f %f", inj0, inj1, inj2, inj3, inj_topl,
-                            ktc_top, ktc_topl);
-            inj_top = '{inj0, inj1, inj2, inj3};
-            if (count != 7) $fatal(1, "sampler_model: sampler.txt holds %0d of 7 values", count);
+            count = $fscanf(fd, "%d %f %f %f %f", points, grid_start, grid_step, ktc_top, ktc_topl);
+            if (count != 5 || points < 2 || points > POINTS)
+                $fatal(1, "sampler_model: bad header in sampler.txt");
+            for (int i = 0; i < 2 * points; i++) begin
+                if ($fscanf(fd, "%f", value) != 1)
+                    $fatal(1, "sampler_model: sampler.txt ends at value %0d", i);
+                if (i < points)
+                    step_top[i] = value;
+                else
+                    step_topl[i - points] = value;
+            end
             $fclose(fd);
         end
         if ($value$plusargs("noise=%d", noise_on)) ;
@@ -67,9 +92,8 @@ module sampler_model (
     end
 
     always @* begin
-        top_drive  = vin + inj_top[0] + vin * (inj_top[1] + vin * (inj_top[2] + vin * inj_top[3]))
-                     + noise_top;
-        topl_drive = vcm + inj_topl + noise_topl;
+        top_drive  = vin + held_step(1'b1, vin) + noise_top;
+        topl_drive = vcm + held_step(1'b0, vin) + noise_topl;
     end
 
 endmodule

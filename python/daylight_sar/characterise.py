@@ -11,6 +11,7 @@ import numpy as np
 from . import spice
 
 COLUMNS = 256
+INJECTION_GRID = np.linspace(0.25, 1.5, 26)
 OFFSET_INSTANCES = 64
 PORTS = ["top", "topl", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0",
          "t3", "t2", "t1", "t0"]
@@ -121,8 +122,9 @@ def column_deck(root):
               "xpn ninp vth noutp noutn eqn vbn vbc vdda 0 preamp",
               "xln noutp noutn clkn nq nqb vdda 0 latch"]
 
-    # injection: VIN steps through the input range, the sampler opens after each
-    levels = np.linspace(0.3, 1.45, 12)
+    # held level: VIN steps through the input range, the sampler opens after each and the
+    # preamplifier joins TOP as in a row
+    levels = INJECTION_GRID
     period = 120e-9
     points = ["0 0.9"]
     for k, level in enumerate(levels):
@@ -137,12 +139,13 @@ def column_deck(root):
               "vtrim3 trim3 0 {vdd}", "vtrim2 trim2 0 0", "vtrim1 trim1 0 0", "vtrim0 trim0 0 0",
               "xtrim trim3 trim2 trim1 trim0 it3 it2 it1 it0 sample vcm vdda 0 trimsw",
               "veqi eqi 0 {vdd}", "vopen open 0 {vdd}", "vjoin joined 0 0",
-              "xiswitch itop ipre vth open vdda 0 topswitch",
+              "xiswitch itop ipre vth sample vdda 0 topswitch",
               "xpi ipre vth ioutp ioutn eqi vbn vbc vdda 0 preamp"]
 
     # device charge on TOP: TOP ramped from a source with the sampler open and eq high,
-    # once with the preamplifier held off TOP as while sampling and once joined; the
-    # plates and TOPL sit on sources of their own so that the array's share is known
+    # once with the preamplifier held off TOP as while sampling (for kT/C) and once
+    # joined; the plates and TOPL sit on sources of their own so that the array's share
+    # is known
     lines += ["vqvin qvin 0 0.9", "vqsample qsample 0 0", "vqeq qeq 0 {vdd}"]
     for state, control in (("o", "open"), ("h", "joined")):
         lines += [f"vramp{state} q{state}top 0 pwl(0 0.25 100n 0.25 1500n 1.65)",
@@ -161,7 +164,7 @@ def column_deck(root):
               "ac lin 1 1k 1k", "let gain = vm(noutp, noutn)", "print gain",
               "noise v(noutp, noutn) vninp dec 20 1 1g", "setplot noise1",
               "write noise.raw onoise_spectrum", "setplot ac1",
-              "tran 0.1n 1.7u 0 1n"]
+              "tran 0.1n 3.4u 0 1n"]
     for k, t in enumerate(sample_times):
         lines += [f"meas tran held_{k} find v(itop) at={t:.4e}",
                   f"meas tran heldl_{k} find v(itopl) at={t:.4e}",
@@ -187,8 +190,8 @@ def comparator_noise(workdir, gain):
 
 
 def device_charge(workdir, table_start=0.25, table_step=0.005, table_points=281):
-    """TOP's device charge against its voltage, sampling and holding, on one grid, both
-    zero at VTH; and TOP's whole capacitance at 1.2 V while sampling, for its kT/C."""
+    """TOP's device charge against its voltage with the preamplifier joined, zero at VTH;
+    and TOP's whole capacitance at 1.2 V while it samples, for its kT/C."""
     plot = spice.read_raw(os.path.join(workdir, "charge.raw"))
     vectors = plot[[k for k in plot if k.lower().startswith("transient")][0]][0]
     time = vectors["time"]
@@ -209,7 +212,7 @@ def device_charge(workdir, table_start=0.25, table_step=0.005, table_points=281)
             total = integral(vectors["i(vrampo)"])
             rising = np.interp([1.15, 1.25], volts[ramp], total[ramp])
             c_top = (rising[1] - rising[0]) / 0.1
-    return grid, tables["o"], tables["h"], c_top
+    return grid, tables["h"], c_top
 
 
 def parse_injection(text, count):
@@ -251,9 +254,11 @@ def characterise(workdir, root=".", mismatch=None):
     if not match:
         raise spice.SimulationError("preamplifier gain not printed")
     noise_total, noise_cds = comparator_noise(workdir, float(match.group(1)))
-    grid, table_open, table, c_top = device_charge(workdir)
+    grid, table, c_top = device_charge(workdir)
     inputs, injection, injection_low = parse_injection(text, levels)
-    injection_fit = np.polynomial.polynomial.polyfit(inputs, injection, 3)
+    # on the grid of the levels set, from the levels the column actually reached
+    injection = np.interp(INJECTION_GRID, inputs, injection)
+    injection_low = np.interp(INJECTION_GRID, inputs, injection_low)
 
     # TOP's linear charge to ground and to the trim plates is already in the device
     # charges, which were taken with only the plates and TOPL on sources
@@ -265,14 +270,16 @@ def characterise(workdir, root=".", mismatch=None):
 
     with open(os.path.join(workdir, "cdac.txt"), "w") as handle:
         handle.write(f"{columns} {len(grid)} {grid[0]:.6g} {grid[1] - grid[0]:.6g}\n")
-        handle.write(" ".join(f"{q:.9e}" for q in table_open) + "\n")
         handle.write(" ".join(f"{q:.9e}" for q in table) + "\n")
         for c in range(columns):
             handle.write(" ".join(f"{x:.9e}" for x in cff[c].ravel()) + "\n")
             handle.write(" ".join(f"{x:.9e}" for x in cfd[c].ravel()) + "\n")
     with open(os.path.join(workdir, "sampler.txt"), "w") as handle:
-        handle.write(" ".join(f"{x:.9e}" for x in injection_fit) +
-                     f" {np.mean(injection_low):.9e} {ktc_top:.9e} {ktc_topl:.9e}\n")
+        step = INJECTION_GRID[1] - INJECTION_GRID[0]
+        handle.write(f"{len(INJECTION_GRID)} {INJECTION_GRID[0]:.6g} {step:.6g} "
+                     f"{ktc_top:.9e} {ktc_topl:.9e}\n")
+        handle.write(" ".join(f"{x:.9e}" for x in injection) + "\n")
+        handle.write(" ".join(f"{x:.9e}" for x in injection_low) + "\n")
     with open(os.path.join(workdir, "comparator.txt"), "w") as handle:
         handle.write(f"{columns} {noise_cds:.9e}\n")
         handle.write("\n".join(f"{x:.9e}" for x in offset) + "\n")
