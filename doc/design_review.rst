@@ -297,6 +297,18 @@ row schedule before the channel ran again.
      - The channel benches take the routed delays (spice/logic_delay.sp, written by
        flow/harden, which fails when they go stale).
      - channel ``t_cds_us`` at ss_cold
+   * - M5
+     - serious
+     - After an input of 150 mV or more the comparator decides a small input of the
+       other sign wrongly: memory of up to 2.4 mV at tt and more than 12 mV at ss_cold.
+       The preamplifier's equaliser meets the two outputs near 1.0 V, where its gate
+       barely conducts at ss_cold. A SAR meets the case at every carry that leaves a small
+       residue after a large one. The model, which now carries the memory, finds missing
+       codes at every corner, and the agreement bench reads 2 LSB at ss_cold.
+     - Open. A wider equaliser, the cross-coupled loads switched off during eq, and a
+       20 um pfet in the equaliser were tried and leave 7.5 mV or more at ss_cold
+       (failure note comparator_memory_large_input).
+     - model bench (memory printed in its log), agreement; listed in signoff/pending
 
 Cases worked through for the switch: the hold switch opens as soon as SAMPLE falls and
 the join closes about 2 ns later, so VTH is never joined to TOP. The join settles in

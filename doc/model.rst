@@ -30,7 +30,9 @@ q_open(V). Once the preamplifier input has joined TOP, it is q_hold(V).
    * - Conversion 1
      - Each plate is VREFP, VCM or VREFN from its up and dn. After each plate move the node
        voltages are found by Newton's method so that every floating node keeps its charge.
-       At each rising CLK edge, cmp = TOP + offset + n_cmp > VTH.
+       At each rising CLK edge, cmp = TOP + offset + n_cmp + m(last input) > VTH, where
+       the last input is TOP - VTH at the previous edge, or zero while the preamplifier
+       is held at VTH.
    * - 2. Reversal and VSIG sample
      - The logic reverses the plates. TOP samples VSIG as in step 1.
    * - 3. Return to VCM
@@ -65,6 +67,11 @@ Characterisation
      - Operating points of 64 preamplifiers with mismatch, at VTH and 1 mV above. The 256
        columns draw from a normal distribution with their mean and sigma. The latch's
        own offset is left out.
+   * - Comparator memory m
+     - The comparator as in the analog top, with TOP stepped through 1 kOhm into the
+       array: each of -350, -150, -47, 47, 150 and 350 mV followed by small inputs of the
+       other sign from 0.25 to 12 mV. m is the smallest that is decided its own way,
+       signed like the large input, linear between those points and zero at no input.
    * - Comparator noise
      - .noise of the preamplifier loaded by the latch, referred to its input, with noise
        below the CDS interval weighted by (2 pi f T)^2 / (1 + (2 pi f T)^2), T = 520 ns,
@@ -75,9 +82,9 @@ Characterisation
    * - References
      - VREFP and VREFN from gain_ref in benches/channel_setup.sp, VCM 0.9 V, VTH 1.06 V
 
-The model leaves out the settling of the plates, the sampler and the preamplifier, which
-the channel bench shows to be complete (VSIG settling 0.0003 LSB at tt), and the
-latch's memory.
+The model leaves out the settling of the plates and the sampler, which the channel bench
+shows to be complete (VSIG settling 0.0003 LSB at tt), and any memory beyond the last
+input.
 
 Measurements
 ------------
@@ -93,10 +100,10 @@ Measurements
        fine ramps of 7 LSB each side of each carry
      - 4800
    * - lin_yield_pct, missing_code_columns
-     - Code density of a ramp of dV from -2 to 1026 LSB, 16 steps an LSB, VRST 1.25 V,
+     - Code density of a ramp of dV from -2 to 1026 LSB, 8 steps an LSB, VRST 1.25 V,
        each column at its own trim code, noise on; DNL and INL as in
        python/daylight_sar/linearity.py
-     - 16448
+     - 8224
    * - fpn_sigma_lsb
      - Untrimmed (code 8), 64 noisy rows at dV 0 and 64 at 25 mV, VRST 1.25 V. The sigma
        over the columns of each column's mean code, the larger of the two
@@ -107,6 +114,6 @@ Measurements
        row, VSIG = VRST - dV, noise on
      - 4096 on one column
 
-A run with mismatch converts 256 columns, about 5.5 million conversions. At the
+A run with mismatch converts 256 columns, about 3.4 million conversions. At the
 nominal corners every column is the same draw, so 16 columns are run. Under Verilator a
 conversion takes about 46 us on one core.

@@ -97,6 +97,7 @@ module daylight_sar_model (
     comparator_model comparator (
         .clk    (clk),
         .rst_n  (rst_n),
+        .sample (sample),
         .top    (top),
         .vth    (vth),
         .column (column),

@@ -12,6 +12,10 @@ from . import spice
 
 COLUMNS = 256
 INJECTION_GRID = np.linspace(0.25, 1.5, 26)
+# comparator memory: a large input, then a small one of the other sign
+MEMORY_PREVIOUS = np.array([-0.35, -0.15, -0.047, 0.047, 0.15, 0.35])
+MEMORY_STEPS = np.concatenate((0.25e-3 * np.arange(1, 13), 3e-3 + 0.5e-3 * np.arange(1, 7),
+                               6e-3 + 1e-3 * np.arange(1, 7)))
 OFFSET_INSTANCES = 64
 PORTS = ["top", "topl", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0",
          "t3", "t2", "t1", "t0"]
@@ -177,6 +181,78 @@ def column_deck(root):
     return "\n".join(lines) + "\n", len(levels)
 
 
+def memory_deck(root):
+    """The comparator as in the analog top, TOP stepped through 1 kOhm into the array 0.5 ns
+    after each falling edge: each large input is followed by a small one of the other
+    sign, from 0.25 to 12 mV."""
+    inputs = []
+    for previous in MEMORY_PREVIOUS:
+        for step in MEMORY_STEPS:
+            inputs += [previous, -np.sign(previous) * step]
+    points = [f"0 {VTH:.6f}"]
+    for i, value in enumerate(inputs):
+        start = 40e-9 * (i + 1)
+        level = VTH + value
+        points.append(f"{start + 0.5e-9:.5e} {level:.6f} {start + 40e-9:.5e} {level:.6f}")
+    stop = 40e-9 * (len(inputs) + 1) + 40e-9
+    lines = ["model characterisation: comparator memory"]
+    lines += spice.header_lines()
+    lines += [f".include {os.path.abspath(os.path.join(root, 'spice', 'daylight_sar.sp'))}",
+              "vdda vdda 0 {vdd}", "vcm vcm 0 0.9", "vth inn 0 1.06", "ib vdda ibias 5u",
+              "vtop topsrc 0 pwl(" + " ".join(points) + ")", "rtop topsrc top 1k",
+              "xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac",
+              "rtopl topl vcm 10meg",
+              "vclkin clkin 0 pulse(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)",
+              "xclkbuf clkin clk_a vdda 0 bufweak",
+              "xlclk clk_a vdda latch_clkb vdda 0 nand2",
+              "xlclkinv latch_clkb latch_clk vdda 0 invstrong",
+              "xdly1 clk_a clkd1 vdda 0 invslow", "xdly2 clkd1 clkd2 vdda 0 invslow",
+              "xdly3 clkd2 clkd3 vdda 0 invslow", "xpulse clk_a clkd3 eq_pulse vdda 0 nor2",
+              "xeqor eq_pulse 0 eqb vdda 0 nor2", "xeqinv eqb eq vdda 0 invweak",
+              "xbias ibias vbn vbc vdda 0 bias",
+              "xpre top inn outp outn eq vbn vbc vdda 0 preamp",
+              "xlat outp outn latch_clk q qb vdda 0 latch", "cq q 0 5f",
+              ".save v(q) v(vdda)",
+              ".control", "set num_threads=1", "set filetype=ascii", "option klu",
+              f"tran 20p {stop:.4e} 0 0.5n"]
+    for i in range(len(inputs)):
+        lines.append(f"meas tran decision_{i} find v(q) at={40e-9 * (i + 1) + 38e-9:.5e}")
+    lines.append("echo " + '"decisions ' + " ".join(f"$&decision_{i}" for i in range(len(inputs))) + '"')
+    lines += ["echo characterisation done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_memory(text, supply):
+    """Input-referred memory after each large previous input: the smallest small input of
+    the other sign that is decided its own way, signed like that input."""
+    match = re.search(r"^decisions (.*)$", text, re.M)
+    if not match:
+        raise spice.SimulationError("memory decisions not printed")
+    levels = np.array([float(x) for x in match.group(1).split()])
+    if levels.size != 2 * MEMORY_PREVIOUS.size * MEMORY_STEPS.size or np.any(np.isnan(levels)):
+        raise spice.SimulationError("memory decisions incomplete")
+    if np.any((levels > 0.2 * supply) & (levels < 0.8 * supply)):
+        raise spice.SimulationError("a memory decision is no logic level")
+    high = (levels > supply / 2).reshape(MEMORY_PREVIOUS.size, MEMORY_STEPS.size, 2)[:, :, 1]
+    memory = np.zeros(MEMORY_PREVIOUS.size)
+    beyond = np.zeros(MEMORY_PREVIOUS.size, dtype=bool)
+    for i, previous in enumerate(MEMORY_PREVIOUS):
+        right = high[i] if previous < 0 else ~high[i]
+        if not right.any():
+            # past the largest step tried: the model takes that step, which reads low
+            memory[i] = np.sign(previous) * MEMORY_STEPS[-1]
+            beyond[i] = True
+            continue
+        # the decision flips between the last wrong step and the first right one
+        first = int(np.argmax(right))
+        if first == 0:
+            threshold = MEMORY_STEPS[0] / 2
+        else:
+            threshold = (MEMORY_STEPS[first - 1] + MEMORY_STEPS[first]) / 2
+        memory[i] = np.sign(previous) * threshold
+    return memory, beyond
+
+
 def comparator_noise(workdir, gain):
     plot = spice.read_raw(os.path.join(workdir, "noise.raw"))
     vectors = next(iter(plot.values()))[0]
@@ -248,6 +324,9 @@ def characterise(workdir, root=".", mismatch=None):
     else:
         offset = instance_offsets
 
+    memory_text = spice.run(memory_deck(root), "memory", workdir)
+    memory, memory_beyond = comparator_memory(memory_text, float(os.environ.get("SIGNOFF_VDD", "1.8")))
+
     deck, levels = column_deck(root)
     text = spice.run(deck, "column", workdir)
     match = re.search(r"^gain = (\S+)", text, re.M)
@@ -281,7 +360,9 @@ def characterise(workdir, root=".", mismatch=None):
         handle.write(" ".join(f"{x:.9e}" for x in injection) + "\n")
         handle.write(" ".join(f"{x:.9e}" for x in injection_low) + "\n")
     with open(os.path.join(workdir, "comparator.txt"), "w") as handle:
-        handle.write(f"{columns} {noise_cds:.9e}\n")
+        handle.write(f"{columns} {noise_cds:.9e} {MEMORY_PREVIOUS.size}\n")
+        handle.write(" ".join(f"{x:.6e}" for x in MEMORY_PREVIOUS) + "\n")
+        handle.write(" ".join(f"{x:.6e}" for x in memory) + "\n")
         handle.write("\n".join(f"{x:.9e}" for x in offset) + "\n")
     vrefp, vcm, vrefn, vth = bench_references(root)
     with open(os.path.join(workdir, "references.txt"), "w") as handle:
@@ -297,5 +378,7 @@ def characterise(workdir, root=".", mismatch=None):
         "cmp_noise_uv": noise_total * 1e6,
         "cmp_noise_cds_uv": noise_cds * 1e6,
         "ktc_top_uv": ktc_top * 1e6,
+        "memory_mv": [float(x) * 1e3 for x in memory],
+        "memory_beyond": [bool(x) for x in memory_beyond],
         "injection_mv": [float(x) * 1e3 for x in injection],
     }

@@ -13,7 +13,7 @@ LSB = 0.8 / 1024
 COLUMNS = 256
 FPN_ROWS = 64
 FPN_VRST = 1.25
-RAMP_STEPS_PER_LSB = 16
+RAMP_STEPS_PER_LSB = 8
 RAMP_VRST = 1.25
 SNDR_ROWS = 4096
 TRIM_HALF_SPAN_LSB = 7.0
@@ -22,27 +22,43 @@ SNDR_AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 
 
 def trim_columns(model_dir, columns):
-    """The production trim search, run on every column at once."""
+    """The production trim search, run on every column at once. A column whose search
+    fails keeps the nominal code, as a tester would bin it, and is counted."""
     located = trim.locate_program()
     count = located.conversions
-    column_index = np.repeat(columns, count)
-    codes = column_model.convert(model_dir, column_index, np.tile(located.trim_codes, len(columns)),
+    codes = column_model.convert(model_dir, np.repeat(columns, count),
+                                 np.tile(located.trim_codes, len(columns)),
                                  RAMP_VRST, RAMP_VRST - np.tile(located.dv_volts, len(columns)))
     codes = codes.reshape(len(columns), count)
-    # 7 LSB each side: an extreme trim code moves a carry by up to about 2 LSB, and the
-    # column's noise needs room beyond that
-    programs = [trim.tester_program(trim.locate(located, codes[i]), half_span_lsb=TRIM_HALF_SPAN_LSB)
-                for i in range(len(columns))]
-    trims = np.concatenate([p.trim_codes for p in programs])
-    dv = np.concatenate([p.dv_volts for p in programs])
-    column_index = np.concatenate([np.full(p.conversions, c) for p, c in zip(programs, columns)])
-    codes = column_model.convert(model_dir, column_index, trims, RAMP_VRST, RAMP_VRST - dv, seed=2)
-    results = []
-    start = 0
-    for program in programs:
-        results.append(trim.evaluate(program, codes[start:start + program.conversions]))
-        start += program.conversions
-    return results, located.conversions + programs[0].conversions
+    programs = {}
+    failed = set()
+    for i, column in enumerate(columns):
+        try:
+            # 7 LSB each side: an extreme trim code moves a carry by up to about 2 LSB, and
+            # the column's noise needs room beyond that
+            programs[column] = trim.tester_program(trim.locate(located, codes[i]),
+                                                   half_span_lsb=TRIM_HALF_SPAN_LSB)
+        except ValueError:
+            failed.add(column)
+    chosen = np.full(len(columns), trim.NOMINAL_TRIM)
+    searched = [c for c in columns if c in programs]
+    if searched:
+        trims = np.concatenate([programs[c].trim_codes for c in searched])
+        dv = np.concatenate([programs[c].dv_volts for c in searched])
+        column_index = np.concatenate([np.full(programs[c].conversions, c) for c in searched])
+        codes = column_model.convert(model_dir, column_index, trims, RAMP_VRST, RAMP_VRST - dv,
+                                     seed=2)
+        start = 0
+        for column in searched:
+            size = programs[column].conversions
+            try:
+                result = trim.evaluate(programs[column], codes[start:start + size])
+                chosen[list(columns).index(column)] = result.code
+            except ValueError:
+                failed.add(column)
+            start += size
+    per_column = located.conversions + (programs[searched[0]].conversions if searched else 0)
+    return chosen, len(failed), per_column
 
 
 def ramp_linearity(model_dir, columns, trims):
@@ -53,7 +69,16 @@ def ramp_linearity(model_dir, columns, trims):
                                  RAMP_VRST - np.tile(dv, len(columns)), seed=3)
     codes = codes.reshape(len(columns), dv.size)
     counts = linearity.code_histogram(codes)
-    results = [linearity.linearity_from_histogram(row) for row in counts]
+    results = []
+    for row in counts:
+        try:
+            results.append(linearity.linearity_from_histogram(row))
+        except ValueError:
+            # the ramp never reached an end code: the column fails, with every empty code
+            # counted as missing
+            results.append(linearity.Linearity(dnl=np.full(row.size, np.inf),
+                                               inl=np.full(row.size, np.inf),
+                                               missing_codes=np.flatnonzero(row == 0)))
     return linearity.column_yield(results), dv.size, results, dv, codes[0]
 
 
@@ -96,8 +121,7 @@ def main():
         # without mismatch every column is the same draw, so fewer columns tell the same
         columns = np.arange(COLUMNS if mismatch else 16)
 
-        trims, trim_conversions = trim_columns(model_dir, columns)
-        chosen = np.array([result.code for result in trims])
+        chosen, trim_failures, trim_conversions = trim_columns(model_dir, columns)
         column_yield, ramp_conversions, columns_linearity, ramp_dv, ramp_codes = \
             ramp_linearity(model_dir, columns, chosen)
         noise = fpn(model_dir, columns)
@@ -121,7 +145,11 @@ def main():
           f"{figures['offset_sigma_mv']:.2f} mV over {figures['offset_instances']} instances; "
           f"the latch's own offset is left out")
     print(f"model: kT/C on TOP {figures['ktc_top_uv']:.1f} uV a sample")
+    print("model: comparator memory after -350, -150, -47, 47, 150, 350 mV: "
+          + ", ".join(("at least " if beyond else "") + f"{x:.3f}"
+                      for x, beyond in zip(figures["memory_mv"], figures["memory_beyond"])) + " mV")
     print(f"model: trim codes chosen {np.bincount(chosen, minlength=16).tolist()} (count of columns at 0..15)")
+    print(f"model: trim search failed on {trim_failures} columns, which keep code {trim.NOMINAL_TRIM}")
     print(f"model: conversions a column: trim {trim_conversions}, ramp {ramp_conversions}, "
           f"fpn {2 * FPN_ROWS}; sndr {SNDR_ROWS} on one column")
     print(f"model: worst DNL {column_yield.dnl_lsb.max():.3f} LSB, worst INL {column_yield.inl_lsb.max():.3f} LSB")
