@@ -196,13 +196,28 @@ model's figures come from the real-number model characterised at the same corner
 
 .. include:: results.rst
 
+Limitations
+-----------
+
+The comparator does not recover within a cycle from an input of 150 mV or more: a
+small input of the other sign that follows is decided wrongly, by up to 2.4 mV at tt and
+by more than 12 mV at ss_cold. A conversion meets that case at the carries, so the
+model with this memory finds missing codes in every column and an SNDR of 55.7 dB at tt,
+and the linearity, missing-code and SNDR rows are open (signoff/pending, design review
+item M5). The cause is the preamplifier's output equaliser, whose gate barely conducts
+where it meets the two outputs after a large input.
+
+The first row after power-up is a dummy (see Input requirements). A lone plate's return
+to VCM takes 16.9 ns at ss_cold against the 5 ns budget of the switches, while the
+reversed array's return, the one the row uses, takes 13.1 ns of the 20 ns it is given.
+
 Curves
 ------
 
 .. image:: figures/transfer_dnl_inl.png
 
-Transfer of column 0 and DNL and INL over 256 mismatched columns after trim, at tt (model,
-mismatch sample 1 of ``make datasheet-figures``).
+Transfer of column 0 and DNL and INL over 256 mismatched columns after trim, at tt (model
+with its comparator memory, mismatch sample 1 of ``make datasheet-figures``).
 
 .. image:: figures/sndr_spectrum.png
 
