@@ -27,62 +27,43 @@ sequencer and SAR register are SystemVerilog.
 ## Results
 
 The figures below come from `make test` as .ci/run calls it on a clean clone of this
-tree, which runs `signoff run` on both configurations; the files are
-build/signoff/daylight_sar/report.json and build/signoff/cdac/report.json. The channel
-benches simulate the extracted DAC array, and every other block its schematic, so
-signoff labels those rows as met on the schematic. A row marked open stands in
-signoff/pending with its reason.
+tree (commit ce341c4), which runs `signoff run` on both configurations. The channel,
+channel35, vcm_return and agreement benches simulate the extracted DAC array and every
+other block its schematic, so signoff labels those rows as met on the schematic. The
+model rows come from the real-number model characterised at the same corner
+(doc/model.rst). A row with samples gives one value a fixed-seed mismatch sample. A row
+marked open stands in signoff/pending with its reason. Every row of the specification
+and of the project, at each corner and with its source, is in doc/results.rst, which
+`make results` writes from the same run and the datasheet (doc/datasheet.rst) includes.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| row_time, channel.t_cds_us | at most 1.0 us | 0.9598 | 0.9605 | 0.9595 | met, extracted array |
-| dark_level, channel.dcds_dark_lsb | within +/-1.5 LSB | 0.5 | 0.5 | 0.5 | met, extracted array |
-| comparator_speed, comparator.t_resolve_ns | at most 10 ns at ss_cold | | 6.61 | | met |
-| power, channel.p_analog_uw | at most 100 uW at tt | 82.1 | | | met, extracted array |
-| function_tt, channel.cds_error_lsb | at most 16 LSB at tt | 2.5 | | | met, extracted array |
-| function, channel.cds_error_lsb | at most 16 LSB | 2.5 | 5.5 | 8.5 | met, extracted array |
-| row_time_35mhz (stretch), channel35.t_cds_us | at most 0.72 us | 0.6855 | 0.6862 | 0.6853 | met, extracted array |
-| fpn, linearity, missing_codes, sndr, sndr_stretch, agreement | model rows | | | | open, the model is not built |
-| logic_bench, logic_reset, flow_routing, setup_slack, hold_slack | logic rows | | | | open, not built |
+| row_time, channel.t_cds_us | at most 1 us | 0.9605 | 0.9619 | 0.96 | met, extracted array |
+| dark_level, channel.dcds_dark_lsb | at least -1.5, at most 1.5 LSB | -0.5 | 0.5 | 0.5 | met, extracted array |
+| comparator_speed, comparator.t_resolve_ns | at most 10 ns |  | 6.61 |  | met, schematic |
+| fpn, model.fpn_sigma_lsb | at most 0.5 LSB | 0.3254, 0.4434, 0.3628 |  |  | met, model |
+| linearity, model.lin_yield_pct | at least 95 % | 0, 0, 0 |  |  | open, model |
+| missing_codes, model.missing_code_columns | at most 0 columns | 256, 256, 256 |  |  | open, model |
+| sndr, model.sndr_db | at least 56 dB | 55.65 | 41.64 | 57.03 | open, model |
+| power, channel.p_analog_uw | at most 100 uW | 82.53 |  |  | met, extracted array |
+| function_tt, channel.cds_error_lsb | at most 16 LSB | 1.5 |  |  | met, extracted array |
+| function, channel.cds_error_lsb | at most 16 LSB | 1.5 | 0.5 | 4.5 | met, extracted array |
+| agreement, agreement.max_diff_lsb | at most 1 LSB | 1 | 2 | 1 | open, model and extracted array |
+| logic_bench, logic.failures | at most 0 conversions | 0 |  |  | met, logic simulation |
+| logic_reset, logic.unknown_outputs | at most 0 outputs | 0 |  |  | met, logic simulation |
+| flow_routing, flow.route_violations | at most 0 violations | 0 |  |  | met, routed logic |
+| setup_slack, flow.setup_slack_ns | at least 0 ns | 0.032 |  |  | met, routed logic |
+| hold_slack, flow.hold_slack_ns | at least 0 ns | 0.169 |  |  | met, routed logic |
+| sndr_stretch, model.sndr_db | at least 59 dB | 55.65 | 41.64 | 57.03 | stretch, printed, model |
+| row_time_35mhz, channel35.t_cds_us | at most 0.72 us | 0.6862 | 0.6877 | 0.6857 | stretch, printed, extracted array |
 
-The project's own rows hold the block budgets of the plan, the mismatch runs and the
-review's cases. All are on schematics except the channel's and the array's.
-
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| dark_level_mismatch, channel.dcds_dark_lsb, 3 samples | within +/-1.5 LSB | -0.5, 0.5, 0.5 | | | met, extracted array |
-| function_mismatch, channel.cds_error_lsb, 3 samples | at most 16 LSB | 2.5, 2.5, 2.5 | | | met, extracted array |
-| comparator_offset, comparator_offset.offset_6sigma_mv, 2 samples | at most 40 mV | 35.5, 25.5 | 36.4, 26.4 | 37.6, 27.3 | met |
-| comparator_offset_max, comparator_offset.offset_max_mv, 2 samples | at most 40 mV | 12.2, 7.4 | 12.8, 8.0 | 14.1, 9.7 | met |
-| preamp_loop_gain, comparator_offset.preamp_loop_gain_max, 2 samples | at most 1 | 0.74, 0.60 | 0.77, 0.60 | 0.70, 0.58 | met |
-| comparator_memory, comparator_memory.cmp_memory_min_uv | at most 400 uV | 400 | 400 | 400 | met |
-| trim_far_plate, trimsw.top_closure_lsb | within +/-0.1 LSB | -0.0004 | -0.0026 | -0.0013 | met |
-| sampler_on_resistance, sampler.ron_kohm_max | at most 2 kOhm | 0.71 | 0.74 | 0.75 | met |
-| sampler_boost_voltage, sampler.boost_vmax_v | at most 1.95 V at ff_hot | | | 1.919 | met |
-| sampler_injection_gain, sampler.inj_gain_pct | at most 0.5 % | 0.063 | 0.061 | 0.053 | met |
-| sampler_injection_nonlinearity, sampler.inj_nonlin_lsb | at most 0.3 LSB | 0.042 | 0.036 | 0.055 | met |
-| sampler_top_load, sampler.ctop_ff | at most 5 fF | 1.45 | 1.56 | 1.32 | met |
-| sampler_leakage, sampler.leak_top_na | at most 0.4 nA at ff_hot | | | 0.0014 | met |
-| refsw_settling, refsw.refsw_settle_ns | at most 5 ns | 3.06 | 16.9 | 2.19 | open at ss_cold, a lone plate's return to VCM |
-| refsw_break_before_make, refsw.refsw_bbm_ns | at least 0.3 ns | 0.45 | 0.57 | 0.375 | met |
-| refsw_vcm_return, vcm_return.vcm_return_ns | at most 20 ns | 1.84 | 13.1 | 1.06 | met, extracted array |
-| preamp_gain, comparator.preamp_gain | at least 6 | 9.47 | 9.37 | 9.30 | met |
-| preamp_tail, comparator.tail_ua | at most 30 uA | 29.6 | 29.5 | 29.6 | met |
-| preamp_noise, comparator_noise.preamp_noise_uv | at most 120 uV | 89.6 | 83.1 | 99.1 | met |
-| carry_residue, cdac_carry.carry_residue_lsb (signoff/cdac.toml) | within +/-0.1 LSB | 0.040 | -0.051 | 0.029 | met, extracted array |
-
-The drawn array passes the kit's DRC and LVS against spice/cdac.sp in signoff/cdac.toml,
-which ends SIGNOFF PASS. It is 20.0 by 153.0 um, and its best trim codes are 8, 9 and 5
-at tt, ss_cold and ff_hot, with 5 or more codes to spare.
-
-At tt the channel bench reads the dark rows as 0 and 0, the 8 LSB rows as 8 and 7, and
-dV of 0.1, 0.4 and 0.75 V as 127, 514 and 960 from a 1.1 V reset level and 126, 509 and
-960 from 1.4 V. Its end-to-end gain (gain_e2e) is 1.0018 at tt, 0.9952 at ss_cold and
-1.0084 at ff_hot, against the references set for 1 at tt. The MSB step near VTH gives
-alpha 0.942 at tt, 0.949 at ss_cold and 0.933 at ff_hot. The row whose reset level is
-below VTH reads 1023 in the channel35 bench at every corner. Two planted faults are
-caught: the boost capacitor's precharge left out fails sampler_on_resistance, and a trim
-unit joined to TOP fails LVS.
+The model's linearity, missing-code and SNDR rows are open because of the comparator's
+memory after large inputs (design review item M5, failure note
+comparator_memory_large_input). The same model without the memory term meets them, with
+100 % of the columns within the limits and 57.4 to 58.0 dB. The planted faults
+boost_precharge_missing, trim_unit_on_top and reversal_skips_lsb are caught, and
+preamp_pair_minimum waits on its open sndr row. CI took 42 minutes on 8 cores against the
+30-minute aim (signoff/pending, ci_time).
 
 ## Use
 
@@ -177,7 +158,10 @@ latch clock low and clears DCDS and VALID.
 `make test-rtl` runs a testbench of the RTL around an ideal DAC and comparator: 31
 checks of codes, the row schedule, mid-row ROW_START and RST_N, and back-to-back rows.
 A failed check is printed and listed, and the run fails only when fewer checks ran than
-were planned.
+were planned. The logic bench of signoff (tests/logic, `make test-logic`) checks 577
+planned conversions around the ideal real-number model in Icarus and prints the failed
+ones as a figure, and its reset test counts outputs that are unknown after reset, at
+power-up and in mid-row. The logic is hardened by flow/harden (doc/flow.rst).
 
 In ngspice the RTL runs under Icarus through d_cosim, with bridges of 100 ps edges and
 the routed logic's worst clock-to-output delay: 1.39, 2.87 and 0.94 ns at tt, ss_cold
