@@ -58,6 +58,10 @@ while r < 4
   let vsig_settled = -1
   meas tran vrst_settled find v(vin) at=$&trst
   meas tran vsig_settled find v(vin) at=$&tsig
+  if vrst_settled < 0 or vsig_settled < 0
+    echo "agreement: row $&r has no settled VRST or VSIG"
+    let run_ok = 0
+  end
   echo "row $&r: code $&this_code vrst $&vrst_settled vsig $&vsig_settled"
   let r = r + 1
 end

@@ -24,6 +24,7 @@ xj5 joinb join VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xj6 joinb join VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold, and of SAMPLE and its late copy: on late when SAMPLE rises, off at once when it falls
+* 0.84/0.15 everywhere: the stacked nfets match one pfet, and the gates are a few fF
 xh1 holdb SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xh2 holdb sd VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xh3 holdb SAMPLE hmid VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
