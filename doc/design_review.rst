@@ -282,13 +282,13 @@ row schedule before the channel ran again.
      - 256 mismatched preamplifiers in one deck took 11 minutes to parse, past the
        model's 5-minute budget.
      - 64 instances. The columns draw their offsets from those instances' mean and
-       sigma.
+       sigma (failure note model_offset_parse_time).
      - model bench time in its log
    * - M3
      - minor
      - The trim search's fine ramps, 5 LSB each side of a located carry, missed the
        carry at trim code 15 in one mismatch sample.
-     - 7 LSB each side.
+     - 7 LSB each side (failure note trim_span_extreme_code).
      - model bench at tt with mismatch
    * - M4
      - minor
