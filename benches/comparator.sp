@@ -34,14 +34,17 @@ xb1n clkb clkin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xb2p clk clkb vclock vclock sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2n clk clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* equaliser pulses while the top plate moves
-veq eq_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 6n {vdd} 6.1n 0 41n 0 41.1n {vdd} 47n {vdd} 47.1n 0)
+* equaliser pulses while the top plate moves, each ending 12.8 ns after the falling edge
+* as the analog top's does at ss_cold, where the row is read
+veq eq_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 12.8n {vdd} 12.9n 0 41n 0 41.1n {vdd} 52.8n {vdd} 52.9n 0)
 req eq_src eq 200
 
 xbias ibias vbn vbc vdda 0 bias
 xpre top inn outp outn eq vbn vbc vpre 0 preamp
-xlat outp outn clk q qb vlatch 0 latch
+xlat outp outn clk q qb done vlatch 0 latch
 cq q 0 5f
+* the analog top's equaliser gate on DONE
+cdone done 0 3f
 
 .save v(top) v(outp) v(outn) v(clk) v(q) v(qb) i(vdda) i(vpre) i(vlatch) v(vdda) v(xbias.vbn) v(xpre.tail)
 .tran 10p 90n

@@ -1,11 +1,11 @@
-comparator memory, small inputs right after a large decision of either sign
+comparator memory, small inputs right after a decision of 10 mV or 350 mV of either sign
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bias.sp
 .include spice/preamp.sp
 .include spice/latch.sp
 .include spice/cdac.sp
 .include spice/daylight_sar.sp
-.param vdd=1.8
+.param vdd=1.8 vddd=1.8
 .param vth=1.06
 .param vcm=0.9
 
@@ -14,17 +14,29 @@ vcm vcm 0 {vcm}
 vth inn 0 {vth}
 ib vdda ibias 5u
 
-* Each pair of cycles is a 10 mV decision followed by a small one of the other sign,
-* 3.2, 1.6, 0.8 and 0.4 mV, both ways round. TOP steps 0.5 ns after each falling edge,
-* as a plate does, through 1 kohm into the array.
-vtop topsrc 0 pwl(0 {vth+10m} 40.5n {vth+10m} 41.5n {vth-3.2m}
-+ 80.5n {vth-3.2m} 81.5n {vth-10m} 120.5n {vth-10m} 121.5n {vth+3.2m}
-+ 160.5n {vth+3.2m} 161.5n {vth+10m} 200.5n {vth+10m} 201.5n {vth-1.6m}
-+ 240.5n {vth-1.6m} 241.5n {vth-10m} 280.5n {vth-10m} 281.5n {vth+1.6m}
-+ 320.5n {vth+1.6m} 321.5n {vth+10m} 360.5n {vth+10m} 361.5n {vth-0.8m}
-+ 400.5n {vth-0.8m} 401.5n {vth-10m} 440.5n {vth-10m} 441.5n {vth+0.8m}
-+ 480.5n {vth+0.8m} 481.5n {vth+10m} 520.5n {vth+10m} 521.5n {vth-0.4m}
-+ 560.5n {vth-0.4m} 561.5n {vth-10m} 600.5n {vth-10m} 601.5n {vth+0.4m})
+* Each pair of cycles is a decision of 10 mV, then of 350 mV as at a SAR's first bits,
+* followed by a small one of the other sign, 3.2, 1.6, 0.8 and 0.4 mV after 10 mV and
+* 1.6, 0.8 and 0.4 mV after 350 mV, both ways round. TOP steps as a plate does, after the
+* routed logic's clock-to-output delay at the corner and 0.5 ns of the switch driver,
+* through 1 kohm into the array, whose settling after 350 mV is part of what the small
+* decision sees.
+.include spice/logic_delay.sp
+.param td={(vddd < 1.75 ? logic_delay_ss : (vddd < 1.85 ? logic_delay_tt : logic_delay_ff)) + 0.5e-9}
+vtop topsrc 0 pwl(0 {vth+10m}
++ {40e-9+td} {vth+10m} {40e-9+td+0.3e-9} {vth-3.2m} {80e-9+td} {vth-3.2m} {80e-9+td+0.3e-9} {vth-10m}
++ {120e-9+td} {vth-10m} {120e-9+td+0.3e-9} {vth+3.2m} {160e-9+td} {vth+3.2m} {160e-9+td+0.3e-9} {vth+10m}
++ {200e-9+td} {vth+10m} {200e-9+td+0.3e-9} {vth-1.6m} {240e-9+td} {vth-1.6m} {240e-9+td+0.3e-9} {vth-10m}
++ {280e-9+td} {vth-10m} {280e-9+td+0.3e-9} {vth+1.6m} {320e-9+td} {vth+1.6m} {320e-9+td+0.3e-9} {vth+10m}
++ {360e-9+td} {vth+10m} {360e-9+td+0.3e-9} {vth-0.8m} {400e-9+td} {vth-0.8m} {400e-9+td+0.3e-9} {vth-10m}
++ {440e-9+td} {vth-10m} {440e-9+td+0.3e-9} {vth+0.8m} {480e-9+td} {vth+0.8m} {480e-9+td+0.3e-9} {vth+10m}
++ {520e-9+td} {vth+10m} {520e-9+td+0.3e-9} {vth-0.4m} {560e-9+td} {vth-0.4m} {560e-9+td+0.3e-9} {vth-10m}
++ {600e-9+td} {vth-10m} {600e-9+td+0.3e-9} {vth+0.4m} {640e-9+td} {vth+0.4m} {640e-9+td+0.3e-9} {vth+350m}
++ {680e-9+td} {vth+350m} {680e-9+td+0.3e-9} {vth-1.6m} {720e-9+td} {vth-1.6m} {720e-9+td+0.3e-9} {vth-350m}
++ {760e-9+td} {vth-350m} {760e-9+td+0.3e-9} {vth+1.6m} {800e-9+td} {vth+1.6m} {800e-9+td+0.3e-9} {vth+350m}
++ {840e-9+td} {vth+350m} {840e-9+td+0.3e-9} {vth-0.8m} {880e-9+td} {vth-0.8m} {880e-9+td+0.3e-9} {vth-350m}
++ {920e-9+td} {vth-350m} {920e-9+td+0.3e-9} {vth+0.8m} {960e-9+td} {vth+0.8m} {960e-9+td+0.3e-9} {vth+350m}
++ {1000e-9+td} {vth+350m} {1000e-9+td+0.3e-9} {vth-0.4m} {1040e-9+td} {vth-0.4m} {1040e-9+td+0.3e-9} {vth-350m}
++ {1080e-9+td} {vth-350m} {1080e-9+td+0.3e-9} {vth+0.4m})
 rtop topsrc top 1k
 xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
 rtopl topl vcm 10meg
@@ -35,21 +47,29 @@ xclkbuf clkin clk_a vdda 0 bufweak
 xlclk clk_a vdda latch_clkb vdda 0 nand2
 xlclkinv latch_clkb latch_clk vdda 0 invstrong
 
-* the analog top's equaliser pulse after every falling edge
+* the analog top's equaliser, from the latch's decision to about 10 ns after the falling edge
 xdly1 clk_a clkd1 vdda 0 invslow
 xdly2 clkd1 clkd2 vdda 0 invslow
 xdly3 clkd2 clkd3 vdda 0 invslow
-xpulse clk_a clkd3 eq_pulse vdda 0 nor2
+xdly4 clkd3 clkd4 vdda 0 invslow
+xdly5 clkd4 clkd5 vdda 0 invslower
+xpulse clk_a clkd5 eq_pulse vdda 0 nor2
 xeqor eq_pulse 0 eqb vdda 0 nor2
-xeqinv eqb eq vdda 0 invweak
+xeqinv eqb eq_step vdda 0 invweak
+xeqdone eq_step done eqdb vdda 0 nor2
+xeqbuf eqdb eq vdda 0 invweak
 
 xbias ibias vbn vbc vdda 0 bias
 xpre top inn outp outn eq vbn vbc vdda 0 preamp
-xlat outp outn latch_clk q qb vdda 0 latch
+xlat outp outn latch_clk q qb done vdda 0 latch
 cq q 0 5f
 
 .save v(vdda) v(top) v(q) v(eq) v(outp) v(outn) v(clk_a)
-.tran 20p 640n
+* At the default truncation tolerance the latch took 35 ps steps through its
+* regeneration and decided 0 with 6 mV at its inputs at ff_hot; a tolerance of 1 gave
+* the decisions of a run with reltol 1e-4.
+.option trtol=1
+.tran 20p 1120n
 
 .control
 set num_threads=1
@@ -57,29 +77,37 @@ run
 meas tran vsup find v(vdda) at=1n
 let half = vsup/2
 
-* decision k is read 38 ns after its input was applied, and must be 1 for a positive input
-let level_mv = vector(4)
+* decision k of block j is read 38 ns after its input was applied, and must be 1 for a
+* positive input; blocks 0 to 3 follow 10 mV and blocks 4 to 6 follow 350 mV
+let level_mv = vector(7)
 let level_mv[0] = 3.2
 let level_mv[1] = 1.6
 let level_mv[2] = 0.8
 let level_mv[3] = 0.4
+let level_mv[4] = 1.6
+let level_mv[5] = 0.8
+let level_mv[6] = 0.4
 let want = vector(4)
 let want[0] = 1
 let want[1] = 0
 let want[2] = 0
 let want[3] = 1
 let smallest_uv = 1e4
+let recovery_uv = 1e4
 let still_right = 1
-let eq_seen = 0
 let j = 0
-while j < 4
+while j < 7
+  if j = 4
+    let still_right = 1
+  end
   let wrong = 0
   let k = 0
   while k < 4
     let tread = (4*j + k)*40e-9 + 38e-9
     let qlevel = -1
+    * a level below -0.5 V is the unchanged marker of a failed measure
     meas tran qlevel find v(q) at=$&tread
-    if qlevel < 0
+    if qlevel < -0.5
       let wrong = wrong + 10
     end
     let decided = qlevel gt half
@@ -89,19 +117,29 @@ while j < 4
     let k = k + 1
   end
   let this_mv = level_mv[j]
-  echo "memory: $&this_mv mV after 10 mV of either sign, $&wrong wrong of 4"
-  if wrong = 0 and still_right = 1
-    let smallest_uv = 1000*this_mv
+  if j < 4
+    echo "memory: $&this_mv mV after 10 mV of either sign, $&wrong wrong of 4"
+    if wrong = 0 and still_right = 1
+      let smallest_uv = 1000*this_mv
+    else
+      let still_right = 0
+    end
   else
-    let still_right = 0
+    echo "recovery: $&this_mv mV after 350 mV of either sign, $&wrong wrong of 4"
+    if wrong = 0 and still_right = 1
+      let recovery_uv = 1000*this_mv
+    else
+      let still_right = 0
+    end
   end
   let j = j + 1
 end
 
 * the equaliser must have pulsed, or the run says nothing of memory
-meas tran eq_high max v(eq) from=40n to=600n
+meas tran eq_high max v(eq) from=40n to=1100n
 if eq_high gt half
   echo "cmp_memory_min_uv = $&smallest_uv"
+  echo "cmp_recovery_min_uv = $&recovery_uv"
 else
   echo "comparator_memory: no equaliser pulse, so no cmp_memory_min_uv"
 end

@@ -16,7 +16,7 @@ vclk clk 0 0
 
 xbias ibias vbn vbc vdda 0 bias
 xpre inp inn outp outn eq vbn vbc vdda 0 preamp
-xlat outp outn clk q qb vdda 0 latch
+xlat outp outn clk q qb done vdda 0 latch
 
 .control
 set num_threads=1

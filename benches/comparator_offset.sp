@@ -52,18 +52,18 @@ rlatchn lsrcn linn 1k
 clatchp linp 0 300f
 clatchn linn 0 300f
 vclk clk 0 pulse(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)
-xlat1 linp linn clk q1 qb1 vdda 0 latch
-xlat2 linp linn clk q2 qb2 vdda 0 latch
-xlat3 linp linn clk q3 qb3 vdda 0 latch
-xlat4 linp linn clk q4 qb4 vdda 0 latch
-xlat5 linp linn clk q5 qb5 vdda 0 latch
-xlat6 linp linn clk q6 qb6 vdda 0 latch
-xlat7 linp linn clk q7 qb7 vdda 0 latch
-xlat8 linp linn clk q8 qb8 vdda 0 latch
-xlat9 linp linn clk q9 qb9 vdda 0 latch
-xlat10 linp linn clk q10 qb10 vdda 0 latch
-xlat11 linp linn clk q11 qb11 vdda 0 latch
-xlat12 linp linn clk q12 qb12 vdda 0 latch
+xlat1 linp linn clk q1 qb1 done1 vdda 0 latch
+xlat2 linp linn clk q2 qb2 done2 vdda 0 latch
+xlat3 linp linn clk q3 qb3 done3 vdda 0 latch
+xlat4 linp linn clk q4 qb4 done4 vdda 0 latch
+xlat5 linp linn clk q5 qb5 done5 vdda 0 latch
+xlat6 linp linn clk q6 qb6 done6 vdda 0 latch
+xlat7 linp linn clk q7 qb7 done7 vdda 0 latch
+xlat8 linp linn clk q8 qb8 done8 vdda 0 latch
+xlat9 linp linn clk q9 qb9 done9 vdda 0 latch
+xlat10 linp linn clk q10 qb10 done10 vdda 0 latch
+xlat11 linp linn clk q11 qb11 done11 vdda 0 latch
+xlat12 linp linn clk q12 qb12 done12 vdda 0 latch
 
 .save v(vdda) v(inp) v(ramp) v(clk) v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7) v(outp8) v(outn8) v(outp9) v(outn9) v(outp10) v(outn10) v(outp11) v(outn11) v(outp12) v(outn12) v(outp13) v(outn13) v(outp14) v(outn14) v(outp15) v(outn15) v(outp16) v(outn16) v(outp17) v(outn17) v(outp18) v(outn18) v(outp19) v(outn19) v(outp20) v(outn20) v(outp21) v(outn21) v(outp22) v(outn22) v(outp23) v(outn23) v(outp24) v(outn24)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)

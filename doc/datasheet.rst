@@ -49,6 +49,7 @@ Block diagram
        2 ns after the sampler opens
    * - preamp, latch
      - Diode-loaded NMOS preamplifier (gain about 9.4, 30 uA) and a StrongARM latch
+       whose DONE output starts the preamplifier's equaliser once it has decided
    * - bias
      - Cascode NMOS mirror fed by IBIAS
    * - sar_logic
@@ -168,7 +169,9 @@ Timing
    * - c0, falling edge
      - The sampler opens on VRST; the preamplifier joins TOP 2 ns later
    * - c1 to c10
-     - Conversion 1, one decision a rising edge, the plate moves at the falling edge
+     - Conversion 1, one decision a rising edge, the plate moves at the falling edge; the
+       preamplifier is equalised from the latch's decision to about 10 ns after the
+       falling edge
    * - c10, falling edge
      - Plates reversed, sampler closed onto VIN, preamplifier held at VTH, eq asserted
    * - c12, falling edge
@@ -199,13 +202,13 @@ model's figures come from the real-number model characterised at the same corner
 Limitations
 -----------
 
-The comparator does not recover within a cycle from an input of 150 mV or more: a
-small input of the other sign that follows is decided wrongly, by up to 2.4 mV at tt and
-by more than 12 mV at ss_cold. A conversion meets that case at the carries, so the
-model with this memory finds missing codes in every column and an SNDR of 55.7 dB at tt,
-and the linearity, missing-code and SNDR rows are open (signoff/pending, design review
-item M5). The cause is the preamplifier's output equaliser, whose gate barely conducts
-where it meets the two outputs after a large input.
+The comparator is equalised from the latch's decision until about 10 ns after the
+falling CLK edge (9.4 ns at ff_hot to 12.8 ns at ss_cold, the model bench's memory deck
+on the schematic), which covers the move and
+settling of the decided bit's plate. After an input of 350 mV it decides 0.4 mV of the
+other sign right at every corner (row comparator_recovery, schematic, TOP stepped through
+1 kOhm after the routed logic's delay). The preamplifier then has 7.2 ns before the latch
+fires at ss_cold.
 
 The first row after power-up is a dummy (see Input requirements). A lone plate's return
 to VCM takes 16.9 ns at ss_cold against the 5 ns budget of the switches, while the

@@ -299,16 +299,46 @@ row schedule before the channel ran again.
      - channel ``t_cds_us`` at ss_cold
    * - M5
      - serious
-     - After an input of 150 mV or more the comparator decides a small input of the
+     - After an input of 150 mV or more the comparator decided a small input of the
        other sign wrongly: memory of up to 2.4 mV at tt and more than 12 mV at ss_cold.
-       The preamplifier's equaliser meets the two outputs near 1.0 V, where its gate
-       barely conducts at ss_cold. A SAR meets the case at every carry that leaves a small
-       residue after a large one. The model, which now carries the memory, finds missing
-       codes at every corner, and the agreement bench reads 2 LSB at ss_cold.
-     - Open. A wider equaliser, the cross-coupled loads switched off during eq, and a
-       20 um pfet in the equaliser were tried and leave 7.5 mV or more at ss_cold
-       (failure note comparator_memory_large_input).
-     - model bench (memory printed in its log), agreement; listed in signoff/pending
+       The preamplifier's outputs stayed apart until the falling edge, one of them ran
+       up near VDDA, and the equaliser met them near 1.0 V, where its gate barely
+       conducts at ss_cold. The model with that memory found missing codes at every
+       corner, and the agreement bench read 2 LSB at ss_cold.
+     - The latch reports its decision (new port DONE) and the analog top equalises the
+       preamplifier from then until its pulse after the falling edge ends; the
+       equaliser is a 6/0.15 pair. Seven other changes were tried and are recorded in
+       the failure note comparator_memory_large_input, with why each was left.
+     - Fixed. Model memory deck 0.12 mV after every large input at the three corners;
+       row comparator_recovery on transistors at every corner; model linearity,
+       missing_codes and sndr, agreement
+   * - M6
+     - serious
+     - The memory deck and the comparator_memory bench stepped TOP 0.5 ns after the
+       falling edge, but a plate moves only after the routed logic's 1.4 to 2.9 ns. With
+       that delay the equaliser pulse of three slow stages, 5.4 to 6.6 ns, left the
+       plate's settling to the preamplifier: 1.9 to 3.3 mV of memory after 350 mV.
+     - Both step TOP after the logic's delay at the corner and 0.5 ns for the driver,
+       and the equaliser pulse has five stages, the last one longest, 9.4 to 12.8 ns.
+       The comparator bench takes the ss_cold pulse: 6.89 ns to resolve 0.4 mV (limit
+       10 ns).
+     - Fixed. comparator_recovery, comparator_speed, model memory deck
+   * - M7
+     - serious
+     - In a mismatch sample the memory deck's one comparator had its own offset, which
+       the deck read as memory (-2.9 mV after every negative input), on top of each
+       column's own offset draw.
+     - The memory deck runs with the kit's mismatch off (failure note
+       memory_deck_mismatch).
+     - Fixed. model bench with mismatch
+   * - M8
+     - minor
+     - With about 0.3 LSB rms of noise a conversion, the linearity ramp's 8 steps an LSB
+       left a code of full width without a hit about once in 256 columns, and the column
+       counted a missing code (column 51 of mismatch sample 1 at tt: code 900, whose
+       width without noise is 0.97 LSB at 64 steps an LSB).
+     - 12 steps an LSB. The memory deck's coarse steps above 2 mV pay for the time.
+     - model bench with mismatch
 
 Cases worked through for the switch: the hold switch opens as soon as SAMPLE falls and
 the join closes about 2 ns later, so VTH is never joined to TOP. The join settles in
@@ -339,12 +369,16 @@ loads stays at 0.77 or less, so the preamplifier never latches. The first loads,
 Crossings
 ---------
 
-``make crossings`` runs the sampler, refsw, vcm_return, trimsw, comparator,
+``make crossings`` runs the sampler, refsw, vcm_return, trimsw, topswitch, comparator,
 comparator_memory and comparator_noise benches once at ss_hot (ss, 1.71 V, 85 C),
 ff_hot_low (ff, 1.71 V, 85 C), ss_cold_lowrc (ss, 1.71 V, -20 C, capacitors and
 resistors low) and ff_hot_highrc (ff, 1.89 V, 85 C, high), and keeps the result in
-doc/runs/crossings.txt. Every row held there but one. The first run put the sampler's
+doc/runs/crossings.txt. It was run again with the comparator's new equaliser timing, and
+every row held there but one. The first run put the sampler's
 boosted gate 2.0 V over TOP at ff_hot_highrc, past the 1.95 V rating, so the boost
 capacitor went from 6 to 5 um square, and the rerun reads 1.942 V there and 1.919 V at
 ff_hot. refsw_settling reads 13.0 ns at ss_cold_lowrc, the lone plate's return to VCM
 that is listed for ss_cold, while the reversed array returns in 11.2 ns there.
+comparator_recovery read 800 uV at ff_hot_highrc with five equal stages in the equaliser
+pulse, whose end came 8.6 ns after the edge there; with the last stage longer it reads
+400 uV at every crossing (failure note comparator_memory_large_input).

@@ -68,10 +68,15 @@ Characterisation
        columns draw from a normal distribution with their mean and sigma. The latch's
        own offset is left out.
    * - Comparator memory m
-     - The comparator as in the analog top, with TOP stepped through 1 kOhm into the
-       array: each of -350, -150, -47, 47, 150 and 350 mV followed by small inputs of the
+     - The comparator as in the analog top, its equaliser driven by the latch's DONE and
+       the falling-edge pulse, with TOP stepped through 1 kOhm into the array after the
+       routed logic's clock-to-output delay at the corner and 0.5 ns for the switch
+       driver: each of -350, -150, -47, 47, 150 and 350 mV followed by small inputs of the
        other sign from 0.25 to 12 mV. m is the smallest that is decided its own way,
-       signed like the large input, linear between those points and zero at no input.
+       signed like the large input, linear between those points and zero at no input. The
+       deck runs with the kit's mismatch off, so that one draw's offset is not read as
+       memory, and at a truncation tolerance of 1, which resolves the latch as a run at
+       reltol 1e-4 does
    * - Comparator noise
      - .noise of the preamplifier loaded by the latch, referred to its input, with noise
        below the CDS interval weighted by (2 pi f T)^2 / (1 + (2 pi f T)^2), T = 520 ns,
@@ -100,10 +105,12 @@ Measurements
        fine ramps of 7 LSB each side of each carry
      - 4800
    * - lin_yield_pct, missing_code_columns
-     - Code density of a ramp of dV from -2 to 1026 LSB, 8 steps an LSB, VRST 1.25 V,
+     - Code density of a ramp of dV from -2 to 1026 LSB, 12 steps an LSB, VRST 1.25 V,
        each column at its own trim code, noise on; DNL and INL as in
-       python/daylight_sar/linearity.py
-     - 8224
+       python/daylight_sar/linearity.py. With about 0.3 LSB rms of noise a conversion,
+       8 steps an LSB left a code of full width without a hit about once in 256 columns
+       (design review item M8)
+     - 12336
    * - fpn_sigma_lsb
      - Untrimmed (code 8), 64 noisy rows at dV 0 and 64 at 25 mV, VRST 1.25 V. The sigma
        over the columns of each column's mean code, the larger of the two
@@ -114,6 +121,8 @@ Measurements
        row, VSIG = VRST - dV, noise on
      - 4096 on one column
 
-A run with mismatch converts 256 columns, about 3.4 million conversions. At the
+A run with mismatch converts 256 columns, about 4.4 million conversions. At the
 nominal corners every column is the same draw, so 16 columns are run. Under Verilator a
-conversion takes about 46 us on one core.
+conversion takes about 40 us on one core. A mismatch sample took 295 to 313 s in all,
+176 s of it converting, with eight runs sharing eight cores (``signoff sim`` at tt, three
+samples); a nominal corner took 94 to 132 s.

@@ -21,15 +21,26 @@ xbufrst RST_N rst_a VDDA VSSA bufweak
 xlclk clk_a rst_a latch_clkb VDDA VSSA nand2
 xlclkinv latch_clkb latch_clk VDDA VSSA invstrong
 
-* The preamplifier is also equalised for a few ns after every falling CLK edge,
-* while the plate of the decided bit moves, so the step can't carry into the next
-* decision.
+* The preamplifier is equalised from the latch's decision until the plate of the
+* decided bit has moved and settled after the falling CLK edge, so that neither the
+* decided input nor the step can carry into the next decision. Left unequalised after
+* a large input until the falling edge, one output ran up near VDDA, and the equaliser
+* met the two near 1.0 V, where it barely conducts at ss_cold.
+* Five stages end the pulse 10.7, 12.8 and 9.4 ns after the edge at tt, ss_cold and
+* ff_hot (model memory deck). The plate starts to move after the logic's 1.4 to 2.9 ns,
+* and three stages, 5.4 to 6.6 ns, left its settling to the preamplifier: 1.9 to 3.3 mV of
+* memory after 350 mV. The last stage is the longest, because with five equal ones, 8.3 ns
+* at ff_hot, the settling at the ff_hot_highrc crossing still reached the decision.
 xdly1 clk_a clkd1 VDDA VSSA invslow
 xdly2 clkd1 clkd2 VDDA VSSA invslow
 xdly3 clkd2 clkd3 VDDA VSSA invslow
-xpulse clk_a clkd3 eq_pulse VDDA VSSA nor2
+xdly4 clkd3 clkd4 VDDA VSSA invslow
+xdly5 clkd4 clkd5 VDDA VSSA invslower
+xpulse clk_a clkd5 eq_pulse VDDA VSSA nor2
 xeqor eq_pulse eq_l eqb VDDA VSSA nor2
-xeqinv eqb eq VDDA VSSA invweak
+xeqinv eqb eq_step VDDA VSSA invweak
+xeqdone eq_step done eqdb VDDA VSSA nor2
+xeqbuf eqdb eq VDDA VSSA invweak
 
 * sampler, array and switches
 xsampler VIN VCM top topl sample VDDA VSSA sampler
@@ -50,7 +61,7 @@ xsw0 up0 dn0 b0 VREFP VCM VREFN VDDA VSSA refsw_small
 xbias IBIAS vbn vbc VDDA VSSA bias
 xtopsw top preamp_in VTH sample VDDA VSSA topswitch
 xpreamp preamp_in VTH outp outn eq vbn vbc VDDA VSSA preamp
-xlatch outp outn latch_clk cmp cmpb VDDA VSSA latch
+xlatch outp outn latch_clk cmp cmpb done VDDA VSSA latch
 * wire to the logic
 ccmp cmp VSSA 5f
 
@@ -70,8 +81,14 @@ xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=1
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends invstrong
 
+.subckt invslower A Y VDD VSS
+* 0.42/3 and 0.84/3: about 3 ns, the equaliser pulse's last stage
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends invslower
+
 .subckt invslow A Y VDD VSS
-* 0.42/2 and 0.84/2: about 1 ns a stage, three stages set the equaliser pulse
+* 0.42/2 and 0.84/2: about 2 ns a stage, five stages set the equaliser pulse
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends invslow

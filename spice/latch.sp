@@ -1,6 +1,6 @@
 * strongarm latch with nand set-reset output
 
-.subckt latch INP INN CLK Q QB VDDA VSSA
+.subckt latch INP INN CLK Q QB DONE VDDA VSSA
 
 * clocked tail
 * 4/0.15: as wide as one input device, so the pair keeps most of the headroom
@@ -49,5 +49,15 @@ xb1 QB rb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xb2 QB Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb3 QB rb qbs VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb4 qbs Q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* decided, nand of the two set-reset inputs
+* DONE rises once xp or xn has fallen past an inverter threshold, when the decision no
+* longer hangs on the inputs, and falls as the latch resets. The analog top equalises
+* the preamplifier from then on, so a large input can't drive its outputs apart.
+* 0.42/0.15: minimum, one more gate on sb and rb, the same on both sides
+xd1 DONE sb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2 DONE rb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3 DONE sb dmid VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4 dmid rb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends latch

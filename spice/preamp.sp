@@ -37,13 +37,16 @@ xt5 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xt6 mid VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output equaliser
-* 0.42/0.15 and 0.84/0.15: minimum inverter for the pfet gate
-xie eqb EQ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xip eqb EQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 3/0.15 pair: about 1 kohm, clears a 80 mV step on the output caps within 5 ns against
-* the cross-coupled loads, injection is balanced
-xen OUTP EQ OUTN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xep OUTP eqb OUTN VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1/0.15 and 2/0.15: the inverter for the pfet gate, about 0.2 ns into 10 fF
+xie eqb EQ VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip eqb EQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6/0.15 pair: EQ rises once the latch has decided, so the pair carries the input pair's
+* imbalance while a large input is still on, about 13 mV across it at tt, and clears
+* that within the few ns after the falling edge at a common mode where the nfet
+* conducts. 3/0.15 left 0.6 mV of memory after 350 mV at tt (model memory deck).
+* Injection is balanced.
+xen OUTP EQ OUTN VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xep OUTP eqb OUTN VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bandwidth limit
 * 17/17: about 600 fF a side, which halves the thermal noise bandwidth, with a time

@@ -14,8 +14,8 @@ COLUMNS = 256
 INJECTION_GRID = np.linspace(0.25, 1.5, 26)
 # comparator memory: a large input, then a small one of the other sign
 MEMORY_PREVIOUS = np.array([-0.35, -0.15, -0.047, 0.047, 0.15, 0.35])
-MEMORY_STEPS = np.concatenate((0.25e-3 * np.arange(1, 13), 3e-3 + 0.5e-3 * np.arange(1, 7),
-                               6e-3 + 1e-3 * np.arange(1, 7)))
+# fine steps where a working comparator's memory lies, coarse ones to bound a failing one
+MEMORY_STEPS = np.concatenate((0.25e-3 * np.arange(1, 9), 1e-3 * np.array([3, 4, 6, 8, 12])))
 OFFSET_INSTANCES = 64
 PORTS = ["top", "topl", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0",
          "t3", "t2", "t1", "t0"]
@@ -124,7 +124,7 @@ def column_deck(root):
     # comparator noise: preamplifier loaded by the latch, input at VTH
     lines += ["vninp ninp 0 1.06 ac 1", "veqn eqn 0 0", "vclkn clkn 0 0",
               "xpn ninp vth noutp noutn eqn vbn vbc vdda 0 preamp",
-              "xln noutp noutn clkn nq nqb vdda 0 latch"]
+              "xln noutp noutn clkn nq nqb ndone vdda 0 latch"]
 
     # held level: VIN steps through the input range, the sampler opens after each and the
     # preamplifier joins TOP as in a row
@@ -181,22 +181,43 @@ def column_deck(root):
     return "\n".join(lines) + "\n", len(levels)
 
 
-def memory_deck(root):
-    """The comparator as in the analog top, TOP stepped through 1 kOhm into the array 0.5 ns
-    after each falling edge: each large input is followed by a small one of the other
-    sign, from 0.25 to 12 mV."""
+def plate_delay(root="."):
+    """When a plate starts to move after the falling CLK edge at the sign-off corner: the
+    routed logic's clock-to-output delay, chosen by the supply as spice/sar_logic.sp does,
+    and 0.5 ns of the switch driver (an estimate)."""
+    text = open(os.path.join(root, "spice", "logic_delay.sp")).read()
+    delays = {}
+    for key in ("ss", "tt", "ff"):
+        match = re.search(rf"\blogic_delay_{key}=([0-9.eE+-]+)", text)
+        if not match:
+            raise ValueError(f"spice/logic_delay.sp: no logic_delay_{key}")
+        delays[key] = float(match.group(1))
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        raise spice.SimulationError("SIGNOFF_VDD must be set")
+    supply = float(supply)
+    key = "ss" if supply < 1.75 else ("tt" if supply < 1.85 else "ff")
+    return delays[key] + 0.5e-9
+
+
+def memory_deck(root, header=None, step_delay=0.5e-9):
+    """The comparator as in the analog top, TOP stepped through 1 kOhm into the array
+    step_delay after each falling edge: each large input is followed by a small one of the
+    other sign, from 0.25 to 12 mV. header replaces the sign-off header."""
     inputs = []
     for previous in MEMORY_PREVIOUS:
         for step in MEMORY_STEPS:
             inputs += [previous, -np.sign(previous) * step]
     points = [f"0 {VTH:.6f}"]
     for i, value in enumerate(inputs):
-        start = 40e-9 * (i + 1)
+        # the source holds the last level until step_delay after the falling edge, then
+        # moves in 0.3 ns
+        start = 40e-9 * (i + 1) + step_delay
         level = VTH + value
-        points.append(f"{start + 0.5e-9:.5e} {level:.6f} {start + 40e-9:.5e} {level:.6f}")
+        points.append(f"{start + 0.3e-9:.5e} {level:.6f} {start + 40e-9:.5e} {level:.6f}")
     stop = 40e-9 * (len(inputs) + 1) + 40e-9
     lines = ["model characterisation: comparator memory"]
-    lines += spice.header_lines()
+    lines += spice.header_lines(header)
     lines += [f".include {os.path.abspath(os.path.join(root, 'spice', 'daylight_sar.sp'))}",
               "vdda vdda 0 {vdd}", "vcm vcm 0 0.9", "vth inn 0 1.06", "ib vdda ibias 5u",
               "vtop topsrc 0 pwl(" + " ".join(points) + ")", "rtop topsrc top 1k",
@@ -207,13 +228,18 @@ def memory_deck(root):
               "xlclk clk_a vdda latch_clkb vdda 0 nand2",
               "xlclkinv latch_clkb latch_clk vdda 0 invstrong",
               "xdly1 clk_a clkd1 vdda 0 invslow", "xdly2 clkd1 clkd2 vdda 0 invslow",
-              "xdly3 clkd2 clkd3 vdda 0 invslow", "xpulse clk_a clkd3 eq_pulse vdda 0 nor2",
-              "xeqor eq_pulse 0 eqb vdda 0 nor2", "xeqinv eqb eq vdda 0 invweak",
+              "xdly3 clkd2 clkd3 vdda 0 invslow", "xdly4 clkd3 clkd4 vdda 0 invslow",
+              "xdly5 clkd4 clkd5 vdda 0 invslower", "xpulse clk_a clkd5 eq_pulse vdda 0 nor2",
+              "xeqor eq_pulse 0 eqb vdda 0 nor2", "xeqinv eqb eq_step vdda 0 invweak",
+              "xeqdone eq_step done eqdb vdda 0 nor2", "xeqbuf eqdb eq vdda 0 invweak",
               "xbias ibias vbn vbc vdda 0 bias",
               "xpre top inn outp outn eq vbn vbc vdda 0 preamp",
-              "xlat outp outn latch_clk q qb vdda 0 latch", "cq q 0 5f",
+              "xlat outp outn latch_clk q qb done vdda 0 latch", "cq q 0 5f",
               ".save v(q) v(vdda)",
-              ".control", "set num_threads=1", "set filetype=ascii", "option klu",
+              # At the default truncation tolerance the latch took 35 ps steps through its
+              # regeneration and decided 0 with 6 mV at its inputs at ff_hot; a tolerance
+              # of 1 gave the decisions of a run with reltol 1e-4 as well.
+              ".control", "set num_threads=1", "set filetype=ascii", "option klu", "option trtol=1",
               f"tran 20p {stop:.4e} 0 0.5n"]
     for i in range(len(inputs)):
         lines.append(f"meas tran decision_{i} find v(q) at={40e-9 * (i + 1) + 38e-9:.5e}")
@@ -324,7 +350,10 @@ def characterise(workdir, root=".", mismatch=None):
     else:
         offset = instance_offsets
 
-    memory_text = spice.run(memory_deck(root), "memory", workdir)
+    # The memory deck's comparator has no mismatch: with one draw's offset the smallest
+    # input decided its own way measures the offset too, which the columns already draw.
+    memory_text = spice.run(memory_deck(root, spice.nominal_header(workdir), plate_delay(root)),
+                            "memory", workdir)
     memory, memory_beyond = comparator_memory(memory_text, float(os.environ.get("SIGNOFF_VDD", "1.8")))
 
     deck, levels = column_deck(root)

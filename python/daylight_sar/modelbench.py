@@ -13,7 +13,10 @@ LSB = 0.8 / 1024
 COLUMNS = 256
 FPN_ROWS = 64
 FPN_VRST = 1.25
-RAMP_STEPS_PER_LSB = 8
+# 12 steps an LSB. With about 0.3 LSB rms of noise a conversion (an estimate from the
+# SNDR), 8 steps leave a code of full width without a hit with a chance of about 3e-6,
+# about once in 256 columns, which then counts as missing; 12 steps make it about 6e-9.
+RAMP_STEPS_PER_LSB = 12
 RAMP_VRST = 1.25
 SNDR_ROWS = 4096
 TRIM_HALF_SPAN_LSB = 7.0

@@ -11,8 +11,9 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header_lines():
-    header = os.environ.get("SIGNOFF_HEADER")
+def header_lines(header=None):
+    """The sign-off header and netlist as includes; header replaces the sign-off header."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
@@ -20,6 +21,23 @@ def header_lines():
         if not os.path.isfile(path):
             raise SimulationError(f"missing {path}")
     return [f".include {header}", f".include {netlist}"]
+
+
+def nominal_header(workdir):
+    """A copy of the sign-off header with the kit's mismatch switched off, for a deck that
+    must see a block's dynamics apart from its one mismatch draw. Fails on a header that
+    does not set the switch."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not os.path.isfile(header):
+        raise SimulationError("SIGNOFF_HEADER must be set to a file")
+    text = open(header).read()
+    pattern = re.compile(r"^\.param MC_MM_SWITCH=[01]\s*$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise SimulationError(f"{header} does not set MC_MM_SWITCH once")
+    path = os.path.join(workdir, "header_nominal.spice")
+    with open(path, "w") as handle:
+        handle.write(pattern.sub(".param MC_MM_SWITCH=0", text))
+    return path
 
 
 def run(deck_text, name, workdir):
