@@ -88,7 +88,7 @@ xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 p
 .ends invslower
 
 .subckt invslow A Y VDD VSS
-* 0.42/2 and 0.84/2: about 2 ns a stage, five stages set the equaliser pulse
+* 0.42/2 and 0.84/2: about 2 ns a stage, four of them and invslower set the equaliser pulse
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends invslow

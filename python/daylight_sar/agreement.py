@@ -14,10 +14,19 @@ DECK = os.path.join("benches", "agreement.sp")
 BENCH_TRIM = 8
 
 
-def transistor_deck(root):
+ROOT_LINK = "project_root"
+
+
+def transistor_deck(root, workdir):
     """The bench deck with the kit's library and the cells' own files replaced by the
     sign-off header and netlist, and every other include written in, as signoff does for a
-    plain deck."""
+    plain deck. ngspice reads its netlist in lower case, so a path to the project, which
+    may hold capitals, goes through a link of that lower-case name in workdir, where the
+    deck runs."""
+    link = os.path.join(workdir, ROOT_LINK)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.abspath(root), link)
     cells = {name.lower() for name in
              re.findall(r"^\.subckt\s+(\S+)", open(os.environ["SIGNOFF_NETLIST"]).read(), re.M | re.I)}
 
@@ -37,7 +46,7 @@ def transistor_deck(root):
             elif include:
                 lines.extend(expand(include.group(1)))
             elif not line.startswith(".param vdd="):
-                lines.append(line.replace("$ROOT", os.path.abspath(root)))
+                lines.append(line.replace("$ROOT", ROOT_LINK))
         return lines
 
     text = "\n".join(expand(DECK))
@@ -53,7 +62,7 @@ def main():
     model_dir = os.path.join(workdir, "model")
     os.makedirs(model_dir, exist_ok=True)
     try:
-        text = spice.run(transistor_deck(root), "channel_rows", workdir)
+        text = spice.run(transistor_deck(root, workdir), "channel_rows", workdir)
         if "agreement rows done" not in text:
             raise spice.SimulationError("the transistor rows are void")
         rows = re.findall(r"^row (\d): code (\d+) vrst (\S+) vsig (\S+)$", text, re.M)
