@@ -47,17 +47,8 @@ xclkbuf clkin clk_a vdda 0 bufweak
 xlclk clk_a vdda latch_clkb vdda 0 nand2
 xlclkinv latch_clkb latch_clk vdda 0 invstrong
 
-* the analog top's equaliser, from the latch's decision to about 10 ns after the falling edge
-xdly1 clk_a clkd1 vdda 0 invslow
-xdly2 clkd1 clkd2 vdda 0 invslow
-xdly3 clkd2 clkd3 vdda 0 invslow
-xdly4 clkd3 clkd4 vdda 0 invslow
-xdly5 clkd4 clkd5 vdda 0 invslower
-xpulse clk_a clkd5 eq_pulse vdda 0 nor2
-xeqor eq_pulse 0 eqb vdda 0 nor2
-xeqinv eqb eq_step vdda 0 invweak
-xeqdone eq_step done eqdb vdda 0 nor2
-xeqbuf eqdb eq vdda 0 invweak
+* the analog top's equaliser drive
+xeqdrive clk_a 0 done eq vdda 0 eqdrive
 
 xbias ibias vbn vbc vdda 0 bias
 xpre top inn outp outn eq vbn vbc vdda 0 preamp
@@ -141,7 +132,7 @@ if eq_high gt half
   echo "cmp_memory_min_uv = $&smallest_uv"
   echo "cmp_recovery_min_uv = $&recovery_uv"
 else
-  echo "comparator_memory: no equaliser pulse, so no cmp_memory_min_uv"
+  echo "comparator_memory: no equaliser pulse, so no cmp_memory_min_uv and no cmp_recovery_min_uv"
 end
 .endc
 .end

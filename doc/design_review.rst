@@ -339,6 +339,15 @@ row schedule before the channel ran again.
        width without noise is 0.97 LSB at 64 steps an LSB).
      - 12 steps an LSB. The memory deck's coarse steps above 2 mV pay for the time.
      - model bench with mismatch
+   * - M9
+     - serious
+     - On a clean clone in a path with capitals the agreement bench gave no value: its
+       deck carried the project's path in the d_cosim model line, which ngspice lowers,
+       so the logic never ran.
+     - The deck reaches the project through a lower-case link in its run folder
+       (failure note agreement_path_case).
+     - Fixed. python/tests/test_agreement.py; .ci/run on a clone under a path with
+       capitals
 
 Cases worked through for the switch: the hold switch opens as soon as SAMPLE falls and
 the join closes about 2 ns later, so VTH is never joined to TOP. The join settles in

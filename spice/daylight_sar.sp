@@ -21,26 +21,8 @@ xbufrst RST_N rst_a VDDA VSSA bufweak
 xlclk clk_a rst_a latch_clkb VDDA VSSA nand2
 xlclkinv latch_clkb latch_clk VDDA VSSA invstrong
 
-* The preamplifier is equalised from the latch's decision until the plate of the
-* decided bit has moved and settled after the falling CLK edge, so that neither the
-* decided input nor the step can carry into the next decision. Left unequalised after
-* a large input until the falling edge, one output ran up near VDDA, and the equaliser
-* met the two near 1.0 V, where it barely conducts at ss_cold.
-* Five stages end the pulse 10.7, 12.8 and 9.4 ns after the edge at tt, ss_cold and
-* ff_hot (model memory deck). The plate starts to move after the logic's 1.4 to 2.9 ns,
-* and three stages, 5.4 to 6.6 ns, left its settling to the preamplifier: 1.9 to 3.3 mV of
-* memory after 350 mV. The last stage is the longest, because with five equal ones, 8.3 ns
-* at ff_hot, the settling at the ff_hot_highrc crossing still reached the decision.
-xdly1 clk_a clkd1 VDDA VSSA invslow
-xdly2 clkd1 clkd2 VDDA VSSA invslow
-xdly3 clkd2 clkd3 VDDA VSSA invslow
-xdly4 clkd3 clkd4 VDDA VSSA invslow
-xdly5 clkd4 clkd5 VDDA VSSA invslower
-xpulse clk_a clkd5 eq_pulse VDDA VSSA nor2
-xeqor eq_pulse eq_l eqb VDDA VSSA nor2
-xeqinv eqb eq_step VDDA VSSA invweak
-xeqdone eq_step done eqdb VDDA VSSA nor2
-xeqbuf eqdb eq VDDA VSSA invweak
+* preamplifier equaliser, from the latch's decision through the plate's settling
+xeqdrive clk_a eq_l done eq VDDA VSSA eqdrive
 
 * sampler, array and switches
 xsampler VIN VCM top topl sample VDDA VSSA sampler
@@ -68,6 +50,32 @@ ccmp cmp VSSA 5f
 .ends daylight_sar
 
 * control gates of the top
+
+* equaliser drive: EQ is high from the latch's DONE, or while the logic holds EQL high,
+* and for a pulse after each falling CLK edge. The analog top, the comparator_memory bench
+* and the model's memory deck all use this one cell.
+.subckt eqdrive CLK EQL DONE EQ VDD VSS
+* The preamplifier is equalised from the latch's decision until the plate of the
+* decided bit has moved and settled after the falling CLK edge, so that neither the
+* decided input nor the step can carry into the next decision. Left unequalised after
+* a large input until the falling edge, one output ran up near VDDA, and the equaliser
+* met the two near 1.0 V, where it barely conducts at ss_cold.
+* Five stages end the pulse 10.7, 12.8 and 9.4 ns after the edge at tt, ss_cold and
+* ff_hot (model memory deck). The plate starts to move after the logic's 1.4 to 2.9 ns,
+* and three stages, 5.4 to 6.6 ns, left its settling to the preamplifier: 1.9 to 3.3 mV of
+* memory after 350 mV. The last stage is the longest, because with five equal ones, 8.3 ns
+* at ff_hot, the settling at the ff_hot_highrc crossing still reached the decision.
+xdly1 CLK clkd1 VDD VSS invslow
+xdly2 clkd1 clkd2 VDD VSS invslow
+xdly3 clkd2 clkd3 VDD VSS invslow
+xdly4 clkd3 clkd4 VDD VSS invslow
+xdly5 clkd4 clkd5 VDD VSS invslower
+xpulse CLK clkd5 eq_pulse VDD VSS nor2
+xeqor eq_pulse EQL eqb VDD VSS nor2
+xeqinv eqb eq_step VDD VSS invweak
+xeqdone eq_step DONE eqdb VDD VSS nor2
+xeqbuf eqdb EQ VDD VSS invweak
+.ends eqdrive
 
 .subckt invweak A Y VDD VSS
 * 1/0.15 and 2/0.15: about 0.1 ns into the few fF of a gate input or a nand
