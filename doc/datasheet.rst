@@ -89,7 +89,9 @@ Pins
      - 25 MHz clock (35 MHz for the stretch row time)
    * - RST_N
      - in
-     - Asynchronous reset, active low
+     - Asynchronous reset, active low, at least 5 ns wide. The sampler is open while it
+       is low, and the first ROW_START is taken at the fourth rising CLK edge after it
+       rises
    * - ROW_START
      - in
      - Starts a row at the rising CLK edge that samples it high
@@ -152,9 +154,34 @@ and RST_N launched 1 to 3 ns after a falling CLK edge, so they are stable from a
 a row is ignored. It is honoured from idle or in the row's last cycle, so rows can run
 back to back.
 
-The first row after power-up is a dummy. The sampler's boost capacitor is charged only
-while the sampler is open, and in channel35 at ss_cold the first row read 0.4 V as 493
-instead of about 511.
+RST_N low clears the logic at once. Every plate returns to VCM, the latch is held, DCDS
+and VALID are cleared and the preamplifier is equalised. SAMPLE is low, so the sampler is
+open and its boost capacitor charges. RST_N must be low for at least 5 ns. An empty
+boost capacitor charges to within 0.1 mV of its final voltage in 3.2 ns at ss_cold
+(sampler schematic alone, SAMPLE held low from an uncharged capacitor), and SAMPLE stays
+low through the release as well.
+
+The release is counted in rising CLK edges after RST_N rises, and CLK may run through
+reset. The first row then samples VRST for two cycles, as a row that follows another does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising CLK edge after RST_N rises
+     - Logic
+   * - First
+     - The release is taken in
+   * - Second
+     - SAMPLE rises at the following falling edge, and the sampler tracks VRST
+   * - Third
+     - ROW_START is ignored
+   * - Fourth
+     - ROW_START is taken (c0), and the sampler opens on VRST at its falling edge
+
+ROW_START may be held high through the reset. A ROW_START that is high only at the first
+three edges is ignored and not remembered. RST_N launched like ROW_START is taken in at
+the next rising edge. If it rises within the recovery time of an edge, the release can
+start one edge later.
 
 Timing
 ------

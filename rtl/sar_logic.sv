@@ -16,6 +16,7 @@ module sar_logic (
     localparam int LAST_DECISION = 23;
     localparam int LAST_CYCLE    = 24;
 
+    logic [2:0] released;
     logic       busy;
     logic [4:0] cycle;
     logic       vcm_return;
@@ -24,12 +25,22 @@ module sar_logic (
     logic [9:1] d1;
     logic [9:1] d2;
 
+    // reset release
+    // ROW_START is ignored until released[2], a cycle after the sampler closes, so the
+    // first row after reset samples VRST for two cycles like a row that follows another.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            released <= 3'b000;
+        else
+            released <= {released[1:0], 1'b1};
+    end
+
     // row counter
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy  <= 1'b0;
             cycle <= 5'd0;
-        end else if (row_start && (!busy || cycle == LAST_CYCLE)) begin
+        end else if (row_start && released[2] && (!busy || cycle == LAST_CYCLE)) begin
             busy  <= 1'b1;
             cycle <= 5'd0;
         end else if (busy && cycle == LAST_CYCLE) begin
@@ -54,11 +65,14 @@ module sar_logic (
     assign dn = vcm_return ? 10'd0 : dn_held;
 
     // sampler and equaliser
+    // SAMPLE is low in reset so that the sampler's boost capacitor charges.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample <= 1'b1;
+            sample <= 1'b0;
             eq     <= 1'b1;
-        end else if (busy) begin
+        end else if (!busy) begin
+            sample <= released[1];
+        end else begin
             if (cycle == 5'd0 || cycle == 5'd12)
                 sample <= 1'b0;
             else if (cycle == 5'd10 || cycle == LAST_DECISION)

@@ -52,24 +52,24 @@ int main(int argc, char** argv) {
         model->eval();
     };
 
-    // reset with the clock running
+    // reset with the clock running and ROW_START already high
+    // The logic ignores ROW_START until the fourth rising edge after RST_N rises, so the
+    // first row samples VRST for two cycles like every other.
     model->clk = 0;
     model->rst_n = 0;
-    model->row_start = 0;
+    model->row_start = 1;
     model->trim = rows[0].trim;
     model->column = rows[0].column;
     model->vin = rows[0].vrst;
     model->eval();
     for (int i = 0; i < 8; i++) half_cycle();
     model->rst_n = 1;
-    for (int i = 0; i < 4; i++) half_cycle();
 
     // back-to-back rows: ROW_START stays high, so each row starts in c24 of the last
     std::vector<int16_t> codes(rows.size(), -1);
     size_t index = 0;
     bool signal_phase = false;
     int idle_edges = 0;
-    model->row_start = 1;
     while (index < rows.size()) {
         bool sample_before = model->sample;
         bool valid_before = model->valid;

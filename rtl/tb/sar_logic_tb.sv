@@ -5,7 +5,7 @@ module sar_logic_tb;
     localparam real PERIOD = 40.0;
     localparam real VTH    = 1.06;
     localparam real LSB    = 0.8 / 1024.0;
-    localparam int  PLANNED_CHECKS = 31;
+    localparam int  PLANNED_CHECKS = 47;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -149,8 +149,60 @@ module sar_logic_tb;
         logic [32:0] outputs;
         outputs = {sample, eq, up, dn, dcds, valid};
         check(!$isunknown(outputs), {what, " known"});
-        check(sample === 1'b1 && eq === 1'b1 && up === 10'd0 && dn === 10'd0
+        check(sample === 1'b0 && eq === 1'b1 && up === 10'd0 && dn === 10'd0
               && dcds === 10'd0 && valid === 1'b0, {what, " values"});
+    endtask
+
+    // A row straight after reset. RST_N has been low with CLK running and is released 10 ns
+    // after a falling edge, with row_start held high through the reset or raised in time
+    // for the first edge that may take it. SAMPLE must rise at the falling edge after the
+    // second rising edge and fall at the fourth's, so that VRST is sampled for two cycles
+    // and the row's c0 is the fourth rising edge.
+    task automatic first_row(input real vrst, input real vsig, input bit held, input string what);
+        int  close_edges = -1;
+        int  open_edges = -1;
+        real close_time = 0.0;
+        real open_time = 0.0;
+        real start = 0.0;
+        real valid_delay;
+        int  expected;
+
+        expected = expected_code(vrst, vsig);
+        vin = vrst;
+        repeat (2) @(posedge clk);
+        #5 check_reset_state({what, ", in reset"});
+        @(negedge clk);
+        #10 rst_n = 1'b1;
+        for (int edges = 1; edges <= 6; edges++) begin
+            @(posedge clk);
+            if (edges == 4)
+                start = $realtime;
+            #1 if ((edges == 4 && !held) || edges == 6)
+                row_start = 1'b0;
+            @(negedge clk);
+            #1 if (sample && close_edges < 0) begin
+                close_edges = edges;
+                close_time = $realtime;
+            end else if (!sample && close_edges >= 0 && open_edges < 0) begin
+                open_edges = edges;
+                open_time = $realtime;
+            end
+            #9 if (edges == 3 && !held)
+                row_start = 1'b1;
+        end
+        vin = vsig;
+        @(posedge valid);
+        valid_delay = $realtime - start;
+        $display("%-24s vrst %.4f vsig %.4f dcds %4d expected %4d", what, vrst, vsig, dcds,
+                 expected);
+        $display("%s: sampler closed %0d and opened %0d edges after release, VRST for %.1f ns",
+                 what, close_edges, open_edges, open_time - close_time);
+        check(close_edges == 2, {what, ", sampler closed"});
+        check(open_edges == 4 && open_time - close_time > 79.5 && open_time - close_time < 80.5,
+              {what, ", VRST window"});
+        check(valid_delay > 939.5 && valid_delay < 940.5, {what, ", c0 to valid"});
+        check(dcds == expected, what);
+        vin = vrst;
     endtask
 
     initial begin
@@ -233,9 +285,25 @@ module sar_logic_tb;
         check_code(1.35, 1.35 - 100.5 * LSB, "row after mid-row reset");
         check_code(1.2, 1.2 - 50.5 * LSB, "second row after reset");
 
+        // rows straight after reset, from idle and from a row cut with row_start held high
+        repeat (2) @(posedge clk);
+        #12 rst_n = 1'b0;
+        #1 check_reset_state("reset from idle");
+        first_row(1.25, 1.25 - 300.5 * LSB, 1'b0, "row at once after reset");
+        repeat (30) @(posedge clk);
+
+        vin = 1.4;
+        @(negedge clk);
+        #10 row_start = 1'b1;
+        repeat (8) @(posedge clk);
+        #25 rst_n = 1'b0;
+        #1 check_reset_state("mid-row reset, row_start held");
+        first_row(1.4, 1.4 - 700.5 * LSB, 1'b1, "row_start held through reset");
+        repeat (30) @(posedge clk);
+
         // plate overlap and totals
         check(overlaps == 0, "up and dn never both high");
-        check(valid_pulses == 18, "valid pulse count");
+        check(valid_pulses == 20, "valid pulse count");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

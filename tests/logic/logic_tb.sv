@@ -17,6 +17,7 @@ module logic_tb;
     localparam int EDGE_COUNT    = 7;
     localparam int PULSE_COUNT   = 9;
     localparam int RESET_COUNT   = 6;
+    localparam int RESET_MODES   = 3;
     localparam int SCALE_COUNT   = 8;
     localparam int LOW_COUNT     = 4;
     localparam int NEAR_COUNT    = 2;
@@ -26,6 +27,8 @@ module logic_tb;
     int  edge_codes [EDGE_COUNT]     = '{1, 2, 256, 512, 513, 1023, 1024};
     int  pulse_cycles [PULSE_COUNT]  = '{0, 1, 9, 10, 11, 12, 13, 22, 23};
     int  reset_cycles [RESET_COUNT]  = '{0, 3, 11, 13, 17, 23};
+    string reset_modes [RESET_MODES] = '{"row_start ignored in the release", "row_start at once",
+                                         "row_start held"};
     real scale_dv [SCALE_COUNT]      = '{0.8, 0.8 + LSB, 0.85, 1.0, 0.0, -LSB, -0.1, -0.3};
     real low_reset [LOW_COUNT]       = '{0.9, 1.0, 1.05, VTH - STEP / 2.0};
     real low_reset_dv [LOW_COUNT]    = '{-0.1, 0.0, 0.3, 0.8};
@@ -35,11 +38,16 @@ module logic_tb;
     localparam int PLANNED = CORNER_LEVELS * CORNER_COUNT + EDGE_LEVELS * EDGE_COUNT * 2
                              + CORNER_LEVELS * SCALE_COUNT + LOW_COUNT * LOW_COUNT
                              + NEAR_COUNT * NEAR_COUNT + PULSE_COUNT + HELD_ROWS
-                             + 2 * RESET_COUNT + RANDOM_ROWS;
+                             + 2 * RESET_MODES * RESET_COUNT + 1 + RANDOM_ROWS;
+
+    // what ROW_START does around a reset
+    localparam int IGNORED = 0;
+    localparam int AT_ONCE = 1;
+    localparam int HELD    = 2;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       row_start = 1'b0;
+    logic       rst_n;
+    logic       row_start = 1'b1;
     real        vin = 1.2;
     logic [9:0] dcds;
     logic       valid;
@@ -57,7 +65,8 @@ module logic_tb;
     int  valid_rises = 0;
     real valid_rise_time = 0.0;
     real valid_fall_time = 0.0;
-    real last_start = -1.0e9;
+    real due_start = 0.0;
+    bit  after_release = 1'b0;
     int  last_code = 0;
 
     daylight_sar_model column (
@@ -233,10 +242,11 @@ module logic_tb;
     endtask
 
     // One row from its c0 edge to the low phase of c24. It starts from idle unless
-    // row_start is already high. pulse_at raises row_start once more in the low phase of
-    // that cycle, held keeps it high through the row, and next_start is left on
-    // row_start in c24 for a back-to-back row. vin_after goes onto VIN at the second fall
-    // of SAMPLE, as the next pixel's reset level would.
+    // row_start is already high. A row that is chained, or the first after a reset, must
+    // start at the first edge that may take it. pulse_at raises row_start once more in
+    // the low phase of that cycle, held keeps it high through the row, and next_start is
+    // left on row_start in c24 for a back-to-back row. vin_after goes onto VIN at the
+    // second fall of SAMPLE, as the next pixel's reset level would.
     task automatic row(input string what, input real vrst, input real vsig,
                        input real vin_after = -1.0, input int pulse_at = -1,
                        input bit held = 1'b0, input bit next_start = 1'b0);
@@ -264,9 +274,10 @@ module logic_tb;
         end
         @(posedge clk);
         start = $realtime;
-        if (chained && start - last_start > PERIOD * 25.0 + 0.5)
-            note("back-to-back row started late");
-        last_start = start;
+        if ((chained || after_release) && start > due_start + 0.5)
+            note($sformatf("row started %.1f ns late", start - due_start));
+        after_release = 1'b0;
+        due_start = start + 25.0 * PERIOD;
 
         for (int n = 0; n <= 24; n++) begin
             if (n > 0)
@@ -328,16 +339,60 @@ module logic_tb;
     endtask
 
     task automatic check_reset_values(input string when);
-        if (sample !== 1'b1 || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0 || dcds !== 10'd0
+        if (sample !== 1'b0 || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0 || dcds !== 10'd0
             || valid !== 1'b0)
             note($sformatf("%s: sample %b eq %b up %b dn %b dcds %b valid %b", when,
                            sample, eq, up, dn, dcds, valid));
     endtask
 
+    task automatic hold_reset(input int cycles);
+        #1 check_reset_values("at reset");
+        repeat (cycles) begin
+            @(negedge clk);
+            #10 check_reset_values("in reset");
+            @(posedge clk);
+            #10 check_reset_values("in reset");
+        end
+    endtask
+
+    task automatic check_release(input int edges, input bit late);
+        logic want_sample;
+        want_sample = edges == 3 || (edges == 2 && late);
+        if (sample !== want_sample || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0
+            || dcds !== 10'd0 || valid !== 1'b0)
+            note($sformatf({"edge %0d after release, %s: sample %b eq %b up %b dn %b",
+                            " dcds %0d valid %b"}, edges, late ? "low" : "high",
+                           sample, eq, up, dn, dcds, valid));
+    endtask
+
+    // RST_N rises late in a low phase, as from the row generator, or early in a high
+    // phase. SAMPLE must rise at the falling edge after the second rising edge that
+    // follows, and no row may start before the fourth. Returns in the high phase after
+    // the third.
+    task automatic release_reset(input bit in_high_phase);
+        if (in_high_phase) begin
+            @(posedge clk);
+            #5 rst_n = 1'b1;
+        end else begin
+            @(negedge clk);
+            #10 rst_n = 1'b1;
+        end
+        for (int edges = 1; edges <= 3; edges++) begin
+            @(posedge clk);
+            #10 check_release(edges, 1'b0);
+            if (edges < 3)
+                #20 check_release(edges, 1'b1);
+        end
+        due_start = $realtime + PERIOD - 10.0;
+        after_release = 1'b1;
+    endtask
+
     // A row that RST_N stops in the high phase of cycle stop_at. The outputs must clear at
-    // once and stay cleared through reset, and no VALID may follow.
+    // once and stay cleared through reset, and no VALID may follow. With IGNORED,
+    // row_start is high through the release and dropped before the fourth rising edge,
+    // and the logic must stay idle. With AT_ONCE or HELD the next row follows at once.
     task automatic reset_row(input string what, input real vrst, input real vsig,
-                             input int stop_at);
+                             input int stop_at, input int after, input bit in_high_phase);
         int rises, conflicts_before;
 
         reasons = "";
@@ -348,7 +403,7 @@ module logic_tb;
         @(negedge clk);
         #10 row_start = 1'b1;
         @(posedge clk);
-        #1 row_start = 1'b0;
+        #1 row_start = after == HELD;
         for (int n = 0; n < stop_at; n++) begin
             if (n == 0)
                 @(negedge clk);
@@ -361,23 +416,22 @@ module logic_tb;
         if (stop_at > 0)
             @(posedge clk);
         #12 rst_n = 1'b0;
-        #1 check_reset_values("at reset");
+        hold_reset(2);
 
-        repeat (2) begin
-            @(negedge clk);
-            #10 check_reset_values("in reset");
-            @(posedge clk);
-            #10 check_reset_values("in reset");
-        end
-        @(negedge clk);
-        #10 rst_n = 1'b1;
         vin = vrst;
-
-        repeat (30) begin
-            @(posedge clk);
-            #10 check_idle();
-            #20 check_idle();
+        if (after == IGNORED)
+            row_start = 1'b1;
+        release_reset(in_high_phase);
+        if (after == IGNORED) begin
+            row_start = 1'b0;
+            after_release = 1'b0;
+            repeat (30) begin
+                @(posedge clk);
+                #10 check_idle();
+                #20 check_idle();
+            end
         end
+
         if (dcds !== 10'd0)
             note($sformatf("dcds %0d after reset", dcds));
         if (valid_rises != rises)
@@ -397,9 +451,16 @@ module logic_tb;
 
         levels = '{centred_reset(1.1), centred_reset(1.25), centred_reset(1.4 - STEP)};
 
-        // reset
-        #50 rst_n = 1'b1;
-        repeat (3) @(posedge clk);
+        // power-up reset with row_start already high
+        reasons = "";
+        reason_count = 0;
+        vin = levels[0];
+        #1 rst_n = 1'b0;
+        hold_reset(1);
+        release_reset(1'b0);
+        if (valid_rises != 0)
+            note($sformatf("%0d valid pulses", valid_rises));
+        finish_row("power-up reset", levels[0], levels[0], -1, int'(dcds));
 
         // every corner code at three reset levels, back to back within a level
         for (int level = 0; level < CORNER_LEVELS; level++) begin
@@ -452,14 +513,15 @@ module logic_tb;
                 -1, 1'b1, i < HELD_ROWS - 1);
         end
 
-        // rst_n in mid-row, then a plain row
-        for (int i = 0; i < RESET_COUNT; i++) begin
-            vrst = levels[i % CORNER_LEVELS];
-            reset_row($sformatf("rst_n in c%0d", reset_cycles[i]), vrst,
-                      signal_for(vrst, 600.5), reset_cycles[i]);
-            row($sformatf("row after rst_n in c%0d", reset_cycles[i]), vrst,
-                signal_for(vrst, 200.5 + 100 * i));
-        end
+        // rst_n in mid-row, then a row
+        for (int mode = 0; mode < RESET_MODES; mode++)
+            for (int i = 0; i < RESET_COUNT; i++) begin
+                vrst = levels[i % CORNER_LEVELS];
+                reset_row($sformatf("rst_n in c%0d, %s", reset_cycles[i], reset_modes[mode]),
+                          vrst, signal_for(vrst, 600.5), reset_cycles[i], mode, (i + mode) % 2);
+                row($sformatf("row after rst_n in c%0d, %s", reset_cycles[i], reset_modes[mode]),
+                    vrst, signal_for(vrst, 200.5 + 100 * i), vrst, -1, mode == HELD);
+            end
 
         // random rows, mostly back to back
         state = seed_state(7, 11);

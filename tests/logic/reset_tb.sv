@@ -59,7 +59,7 @@ module reset_tb;
 
     // cmp has no reset value: the latch keeps its last decision
     function automatic bit [OUTPUTS-1:0] wrong_now();
-        return {1'b0, dn !== 10'd0, up !== 10'd0, eq !== 1'b1, sample !== 1'b1,
+        return {1'b0, dn !== 10'd0, up !== 10'd0, eq !== 1'b1, sample !== 1'b0,
                 valid !== 1'b0, dcds !== 10'd0};
     endfunction
 
