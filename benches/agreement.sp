@@ -16,20 +16,24 @@ daylight-sar channel rows for the model's agreement, 25 MHz, pixel to code
 
 .include benches/channel_setup.sp
 
-* VRST 1.4 V in every row: a warm-up row, then dV 0, 0.4 and 0.75 V
-vtarget target 0 pwl(0 1.4 2210n 1.4 2212n 1.0 2730n 1.0 2732n 1.4 3210n 1.4 3212n 0.65)
+* VRST 1.4 V in every row, dV 8 LSB, 0.4 and 0.75 V. The first row is 8 LSB rather than
+* dark, because a dark row reads code 0 on both sides and a negative difference would
+* clip there unseen.
+vtarget target 0 pwl(0 1.4 210n 1.4 212n 1.39375 730n 1.39375 732n 1.4 1210n 1.4 1212n 1.0
++ 1730n 1.0 1732n 1.4 2210n 1.4 2212n 0.65) td={t_first-10e-9}
 
 .control
 set num_threads=1
 option klu
-tran 0.1n 4u 0 1n
+let tstop = t_first - 10e-9 + 3e-6
+tran 0.1n $&tstop 0 1n
 let vdd_logic = v(vddd)[0]
 let vh = vdd_logic / 2
 let run_ok = 1
 
 let r = 0
-while r < 4
-  let t0 = 10e-9 + r * 1e-6
+while r < 3
+  let t0 = t_first + r * 1e-6
   let tvalid = t0 + 950e-9
   let tcode = t0 + 955e-9
   let trst = t0 + 19e-9

@@ -116,5 +116,8 @@ echo "carry_codes_spare = $&spare"
 echo "carry_code0_lsb = $&first"
 echo "carry_code15_lsb = $&last"
 echo "trim_step_lsb = $&trim_step"
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

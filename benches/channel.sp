@@ -21,7 +21,7 @@ vtarget target 0 pwl(0 1.1 730n 1.1 732n 1.4 1730n 1.4 1732n 1.1
 + 3730n 1.39375 3732n 1.1 4210n 1.1 4212n 1.0 4730n 1.0 4732n 1.1
 + 5210n 1.1 5212n 0.7 5730n 0.7 5732n 1.1 6210n 1.1 6212n 0.35
 + 6730n 0.35 6732n 1.4 7210n 1.4 7212n 1.3 7730n 1.3 7732n 1.4
-+ 8210n 1.4 8212n 1.0 8730n 1.0 8732n 1.4 9210n 1.4 9212n 0.65)
++ 8210n 1.4 8212n 1.0 8730n 1.0 8732n 1.4 9210n 1.4 9212n 0.65) td={t_first-10e-9}
 
 * Accuracy: the truncation tolerance that XSPICE sets (trtol 1) and a 1 ns step limit.
 * With a truncation tolerance of 7 the latch decided 0 with 7 mV at its inputs at ff_hot.
@@ -33,11 +33,12 @@ vtarget target 0 pwl(0 1.1 730n 1.1 732n 1.4 1730n 1.4 1732n 1.1
 .control
 set num_threads=1
 option klu
+let tstop = t_first - 10e-9 + 10e-6
 if tight = 1
   option reltol=1e-4
-  tran 0.05n 10u 0 0.5n
+  tran 0.05n $&tstop 0 0.5n
 else
-  tran 0.1n 10u 0 1n
+  tran 0.1n $&tstop 0 1n
 end
 let vdd_logic = v(vddd)[0]
 let vh = vdd_logic / 2
@@ -48,10 +49,12 @@ let lsb = 0.78125e-3
 let run_ok = 1
 
 * conversion gain from the first MSB step, c1 of row 0
-meas tran top_before find v(xdut.top) at=69n
-meas tran top_after find v(xdut.top) at=88n
-meas tran msb_before find v(xdut.b9) at=69n
-meas tran msb_after find v(xdut.b9) at=88n
+let t_before = t_first + 59e-9
+let t_after = t_first + 78e-9
+meas tran top_before find v(xdut.top) at=$&t_before
+meas tran top_after find v(xdut.top) at=$&t_after
+meas tran msb_before find v(xdut.b9) at=$&t_before
+meas tran msb_after find v(xdut.b9) at=$&t_after
 let msb_step = msb_after - msb_before
 if abs(msb_step) < 0.2
   echo "channel: the MSB plate did not move in c1 of the first row"
@@ -69,7 +72,7 @@ let sig_settle = 0 * vector(10)
 let dv_lsb = 0 * vector(10)
 let r = 0
 while r < 10
-  let t0 = 10e-9 + r * 1e-6
+  let t0 = t_first + r * 1e-6
   let tvalid = t0 + 950e-9
   let tcode = t0 + 955e-9
   let trst = t0 + 19e-9
@@ -188,12 +191,15 @@ let vsig_error = sig_error[9]
 let vsig_settle = sig_settle[9]
 
 * analog power over row 5
-meas tran idda avg i(vdda) from=5.01u to=6.01u
+let t_power = t_first + 5e-6
+let t_power_end = t_power + 1e-6
+meas tran idda avg i(vdda) from=$&t_power to=$&t_power_end
 let p_analog = -idda * v(vdda_src)[0] * 1e6
 
 * TOPL range
-meas tran topl_low min v(xdut.topl) from=20n to=10u
-meas tran topl_high max v(xdut.topl) from=20n to=10u
+let t_topl = t_first + 10e-9
+meas tran topl_low min v(xdut.topl) from=$&t_topl to=$&tstop
+meas tran topl_high max v(xdut.topl) from=$&t_topl to=$&tstop
 
 if run_ok = 1
   echo "t_cds_us = $&t_cds_us"
@@ -209,5 +215,8 @@ if run_ok = 1
 else
   echo "channel: the run is void, so no figure is printed"
 end
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

@@ -1,4 +1,4 @@
-daylight-sar channel at 35 MHz, row time and the forced code
+daylight-sar channel at 35 MHz, row time, the first row after reset and the forced code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/sampler.sp
 .include spice/cdac.sp
@@ -15,12 +15,11 @@ daylight-sar channel at 35 MHz, row time and the forced code
 
 .include benches/channel_setup.sp
 
-* column target: a first row at 1.25 V, a reset level below VTH (1.0 V), dark at 1.1 V,
-* then 0.75, 0.1 and 0.4 V below reset levels of 1.4, 1.4 and 1.1 V
+* column target: the first row after reset, 0.4 V below 1.25 V, then a reset level below
+* VTH (1.0 V) and 0.75 V below 1.4 V
 vtarget target 0 pwl(0 1.25 152.86n 1.25 154.86n 0.85 524.29n 0.85 526.29n 1.0
-+ 867.14n 1.0 869.14n 0.8 1238.57n 0.8 1240.57n 1.1 1952.86n 1.1 1954.86n 1.4
-+ 2295.71n 1.4 2297.71n 0.65 2667.14n 0.65 2669.14n 1.4 3010.00n 1.4 3012.00n 1.3
-+ 3381.43n 1.3 3383.43n 1.1 3724.29n 1.1 3726.29n 0.7)
++ 867.14n 1.0 869.14n 0.8 1238.57n 0.8 1240.57n 1.4 1581.43n 1.4 1583.43n 0.65)
++ td={t_first-10e-9}
 
 * Accuracy: the truncation tolerance that XSPICE sets (trtol 1) and a 1 ns step limit.
 * With a truncation tolerance of 7 the latch decided 0 with 7 mV at its inputs at ff_hot.
@@ -32,11 +31,12 @@ vtarget target 0 pwl(0 1.25 152.86n 1.25 154.86n 0.85 524.29n 0.85 526.29n 1.0
 .control
 set num_threads=1
 option klu
+let tstop = t_first - 10e-9 + 2.15e-6
 if tight = 1
   option reltol=1e-4
-  tran 0.05n 4.3u 0 0.5n
+  tran 0.05n $&tstop 0 0.5n
 else
-  tran 0.1n 4.3u 0 1n
+  tran 0.1n $&tstop 0 1n
 end
 let vdd_logic = v(vddd)[0]
 let vh = vdd_logic / 2
@@ -47,10 +47,10 @@ let period = 28.5714e-9
 let run_ok = 1
 
 * codes, read 5 ns after VALID rises
-let code = 0 * vector(6)
+let code = 0 * vector(3)
 let r = 0
-while r < 6
-  let tread = 10e-9 + (r * 25 + 23.5) * period + 5e-9
+while r < 3
+  let tread = t_first + (r * 25 + 23.5) * period + 5e-9
   let valid_at = -1
   meas tran valid_at find v(valid) at=$&tread
   if valid_at < 0.8 * vdd_logic
@@ -76,10 +76,10 @@ while r < 6
   let r = r + 1
 end
 
-* row time, ROW_START pin to VALID, rows 1 to 5
+* row time, ROW_START pin to VALID, rows 1 and 2
 let t_cds = 0
 let k = 1
-while k < 6
+while k < 3
   let next = k + 1
   let t_start = -1
   let t_valid = -1
@@ -98,11 +98,25 @@ end
 let t_cds_us = t_cds * 1e6
 let forced = code[1]
 
+* the first row after reset, and the transfer error of the two rows in range
+let lsb = 0.78125e-3
+let first_error = code[0] - (0.4 / lsb - 0.5)
+let full_error = code[2] - (0.75 / lsb - 0.5)
+let cds_error = abs(first_error)
+if abs(full_error) > cds_error
+  let cds_error = abs(full_error)
+end
+
 if run_ok = 1
   echo "t_cds_us = $&t_cds_us"
   echo "below_vth_code = $&forced"
+  echo "first_row_error_lsb = $&first_error"
+  echo "cds_error_lsb = $&cds_error"
 else
   echo "channel35: the run is void, so no figure is printed"
 end
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

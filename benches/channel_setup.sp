@@ -10,15 +10,19 @@
 .param vrefp={vcm+0.4/gain_ref} vrefn={vcm-0.4/gain_ref}
 
 * clock, reset and row start, from the deck's period
-* CLK rises at 10 ns and every period after. ROW_START is launched 1 ns after the falling
-* edge of c24, as a row generator clocked on that edge would, and the first row's start
-* is already high at power-up.
+* CLK rises at 10 ns and every period after, through reset. RST_N is released 1 ns after
+* CLK's first falling edge, as the logic's constraints launch it, and the logic takes the
+* first ROW_START at the fourth rising edge after that, which is c0 of the first row. Each
+* later ROW_START is launched 1 ns after the falling edge of c24, as a row generator
+* clocked on that edge would, and the first row's start is already high at power-up.
+.param t_first={10e-9+4*period}
+.csparam t_first={t_first}
 vclk clk_src 0 pulse(0 {vddd} 9.9n 0.2n 0.2n {period/2-0.2e-9} {period})
 xclk clk_src clk vddd 0 pin_driver
-vrst rst_src 0 pwl(0 0 5n 0 5.2n {vddd})
+vrst rst_src 0 pwl(0 0 {10e-9+period/2+0.9e-9} 0 {10e-9+period/2+1.1e-9} {vddd})
 xrst rst_src rst_n vddd 0 pin_driver
-vrow1 row_a row_b pwl(0 {vddd} {10e-9+period/2+0.9e-9} {vddd} {10e-9+period/2+1.1e-9} 0)
-vrow2 row_b 0 pulse(0 {vddd} {10e-9+24.5*period+0.9e-9} 0.2n 0.2n {period-0.2e-9} {25*period})
+vrow1 row_a row_b pwl(0 {vddd} {t_first+period/2+0.9e-9} {vddd} {t_first+period/2+1.1e-9} 0)
+vrow2 row_b 0 pulse(0 {vddd} {t_first+24.5*period+0.9e-9} 0.2n 0.2n {period-0.2e-9} {25*period})
 xrow row_a row_start vddd 0 pin_driver
 
 * supplies and references

@@ -89,5 +89,8 @@ let p_latch_uw = -1e6*vsup*ivlatch
 let p_comp_uw = -1e6*vsup*(ivdda + ivpre + ivlatch)
 print p_latch_uw
 print p_comp_uw
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

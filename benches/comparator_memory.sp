@@ -15,8 +15,8 @@ vth inn 0 {vth}
 ib vdda ibias 5u
 
 * Each pair of cycles is a decision of 10 mV, then of 350 mV as at a SAR's first bits,
-* followed by a small one of the other sign, 3.2, 1.6, 0.8 and 0.4 mV after 10 mV and
-* 1.6, 0.8 and 0.4 mV after 350 mV, both ways round. TOP steps as a plate does, after the
+* followed by a small one of the other sign, halving from 3.2 mV after 10 mV and from
+* 1.6 mV after 350 mV down to 0.05 mV, both ways round. TOP steps as a plate does, after the
 * routed logic's clock-to-output delay at the corner and 0.5 ns of the switch driver,
 * through 1 kohm into the array, whose settling after 350 mV is part of what the small
 * decision sees.
@@ -30,13 +30,25 @@ vtop topsrc 0 pwl(0 {vth+10m}
 + {360e-9+td} {vth+10m} {360e-9+td+0.3e-9} {vth-0.8m} {400e-9+td} {vth-0.8m} {400e-9+td+0.3e-9} {vth-10m}
 + {440e-9+td} {vth-10m} {440e-9+td+0.3e-9} {vth+0.8m} {480e-9+td} {vth+0.8m} {480e-9+td+0.3e-9} {vth+10m}
 + {520e-9+td} {vth+10m} {520e-9+td+0.3e-9} {vth-0.4m} {560e-9+td} {vth-0.4m} {560e-9+td+0.3e-9} {vth-10m}
-+ {600e-9+td} {vth-10m} {600e-9+td+0.3e-9} {vth+0.4m} {640e-9+td} {vth+0.4m} {640e-9+td+0.3e-9} {vth+350m}
-+ {680e-9+td} {vth+350m} {680e-9+td+0.3e-9} {vth-1.6m} {720e-9+td} {vth-1.6m} {720e-9+td+0.3e-9} {vth-350m}
-+ {760e-9+td} {vth-350m} {760e-9+td+0.3e-9} {vth+1.6m} {800e-9+td} {vth+1.6m} {800e-9+td+0.3e-9} {vth+350m}
-+ {840e-9+td} {vth+350m} {840e-9+td+0.3e-9} {vth-0.8m} {880e-9+td} {vth-0.8m} {880e-9+td+0.3e-9} {vth-350m}
-+ {920e-9+td} {vth-350m} {920e-9+td+0.3e-9} {vth+0.8m} {960e-9+td} {vth+0.8m} {960e-9+td+0.3e-9} {vth+350m}
-+ {1000e-9+td} {vth+350m} {1000e-9+td+0.3e-9} {vth-0.4m} {1040e-9+td} {vth-0.4m} {1040e-9+td+0.3e-9} {vth-350m}
-+ {1080e-9+td} {vth-350m} {1080e-9+td+0.3e-9} {vth+0.4m})
++ {600e-9+td} {vth-10m} {600e-9+td+0.3e-9} {vth+0.4m} {640e-9+td} {vth+0.4m} {640e-9+td+0.3e-9} {vth+10m}
++ {680e-9+td} {vth+10m} {680e-9+td+0.3e-9} {vth-0.2m} {720e-9+td} {vth-0.2m} {720e-9+td+0.3e-9} {vth-10m}
++ {760e-9+td} {vth-10m} {760e-9+td+0.3e-9} {vth+0.2m} {800e-9+td} {vth+0.2m} {800e-9+td+0.3e-9} {vth+10m}
++ {840e-9+td} {vth+10m} {840e-9+td+0.3e-9} {vth-0.1m} {880e-9+td} {vth-0.1m} {880e-9+td+0.3e-9} {vth-10m}
++ {920e-9+td} {vth-10m} {920e-9+td+0.3e-9} {vth+0.1m} {960e-9+td} {vth+0.1m} {960e-9+td+0.3e-9} {vth+10m}
++ {1000e-9+td} {vth+10m} {1000e-9+td+0.3e-9} {vth-0.05m} {1040e-9+td} {vth-0.05m} {1040e-9+td+0.3e-9} {vth-10m}
++ {1080e-9+td} {vth-10m} {1080e-9+td+0.3e-9} {vth+0.05m} {1120e-9+td} {vth+0.05m} {1120e-9+td+0.3e-9} {vth+350m}
++ {1160e-9+td} {vth+350m} {1160e-9+td+0.3e-9} {vth-1.6m} {1200e-9+td} {vth-1.6m} {1200e-9+td+0.3e-9} {vth-350m}
++ {1240e-9+td} {vth-350m} {1240e-9+td+0.3e-9} {vth+1.6m} {1280e-9+td} {vth+1.6m} {1280e-9+td+0.3e-9} {vth+350m}
++ {1320e-9+td} {vth+350m} {1320e-9+td+0.3e-9} {vth-0.8m} {1360e-9+td} {vth-0.8m} {1360e-9+td+0.3e-9} {vth-350m}
++ {1400e-9+td} {vth-350m} {1400e-9+td+0.3e-9} {vth+0.8m} {1440e-9+td} {vth+0.8m} {1440e-9+td+0.3e-9} {vth+350m}
++ {1480e-9+td} {vth+350m} {1480e-9+td+0.3e-9} {vth-0.4m} {1520e-9+td} {vth-0.4m} {1520e-9+td+0.3e-9} {vth-350m}
++ {1560e-9+td} {vth-350m} {1560e-9+td+0.3e-9} {vth+0.4m} {1600e-9+td} {vth+0.4m} {1600e-9+td+0.3e-9} {vth+350m}
++ {1640e-9+td} {vth+350m} {1640e-9+td+0.3e-9} {vth-0.2m} {1680e-9+td} {vth-0.2m} {1680e-9+td+0.3e-9} {vth-350m}
++ {1720e-9+td} {vth-350m} {1720e-9+td+0.3e-9} {vth+0.2m} {1760e-9+td} {vth+0.2m} {1760e-9+td+0.3e-9} {vth+350m}
++ {1800e-9+td} {vth+350m} {1800e-9+td+0.3e-9} {vth-0.1m} {1840e-9+td} {vth-0.1m} {1840e-9+td+0.3e-9} {vth-350m}
++ {1880e-9+td} {vth-350m} {1880e-9+td+0.3e-9} {vth+0.1m} {1920e-9+td} {vth+0.1m} {1920e-9+td+0.3e-9} {vth+350m}
++ {1960e-9+td} {vth+350m} {1960e-9+td+0.3e-9} {vth-0.05m} {2000e-9+td} {vth-0.05m} {2000e-9+td+0.3e-9} {vth-350m}
++ {2040e-9+td} {vth-350m} {2040e-9+td+0.3e-9} {vth+0.05m})
 rtop topsrc top 1k
 xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
 rtopl topl vcm 10meg
@@ -60,7 +72,7 @@ cq q 0 5f
 * regeneration and decided 0 with 6 mV at its inputs at ff_hot; a tolerance of 1 gave
 * the decisions of a run with reltol 1e-4.
 .option trtol=1
-.tran 20p 1120n
+.tran 20p 2080n
 
 .control
 set num_threads=1
@@ -69,15 +81,20 @@ meas tran vsup find v(vdda) at=1n
 let half = vsup/2
 
 * decision k of block j is read 38 ns after its input was applied, and must be 1 for a
-* positive input; blocks 0 to 3 follow 10 mV and blocks 4 to 6 follow 350 mV
-let level_mv = vector(7)
+* positive input; blocks 0 to 6 follow 10 mV and blocks 7 to 12 follow 350 mV
+let level_mv = vector(13)
 let level_mv[0] = 3.2
-let level_mv[1] = 1.6
-let level_mv[2] = 0.8
-let level_mv[3] = 0.4
-let level_mv[4] = 1.6
-let level_mv[5] = 0.8
-let level_mv[6] = 0.4
+let m = 1
+while m < 7
+  let level_mv[m] = level_mv[m - 1] / 2
+  let m = m + 1
+end
+let level_mv[7] = 1.6
+let m = 8
+while m < 13
+  let level_mv[m] = level_mv[m - 1] / 2
+  let m = m + 1
+end
 let want = vector(4)
 let want[0] = 1
 let want[1] = 0
@@ -87,8 +104,8 @@ let smallest_uv = 1e4
 let recovery_uv = 1e4
 let still_right = 1
 let j = 0
-while j < 7
-  if j = 4
+while j < 13
+  if j = 7
     let still_right = 1
   end
   let wrong = 0
@@ -108,7 +125,7 @@ while j < 7
     let k = k + 1
   end
   let this_mv = level_mv[j]
-  if j < 4
+  if j < 7
     echo "memory: $&this_mv mV after 10 mV of either sign, $&wrong wrong of 4"
     if wrong = 0 and still_right = 1
       let smallest_uv = 1000*this_mv
@@ -127,12 +144,15 @@ while j < 7
 end
 
 * the equaliser must have pulsed, or the run says nothing of memory
-meas tran eq_high max v(eq) from=40n to=1100n
+meas tran eq_high max v(eq) from=40n to=2060n
 if eq_high gt half
   echo "cmp_memory_min_uv = $&smallest_uv"
   echo "cmp_recovery_min_uv = $&recovery_uv"
 else
   echo "comparator_memory: no equaliser pulse, so no cmp_memory_min_uv and no cmp_recovery_min_uv"
 end
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

@@ -49,5 +49,8 @@ print preamp_noise_uv
 noise v(outp, outn) vinp dec 20 1meg 1g
 let noise_above_1mhz_uv = 1e6*onoise_total/$gain_value
 print noise_above_1mhz_uv
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

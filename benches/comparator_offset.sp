@@ -221,5 +221,8 @@ if unbalanced = 0 and unresolved = 0
 else
   echo "comparator_offset: $&unbalanced preamplifiers did not balance within 40 mV or $&unresolved latches did not turn within 60 mV, so no figure"
 end
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

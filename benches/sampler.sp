@@ -148,5 +148,8 @@ let leak[1] = abs(i(vctop1))
 let leak[2] = abs(i(vctop2))
 let leak_top_na = vecmax(leak)*1e9
 echo "leak_top_na = $&leak_top_na"
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

@@ -99,5 +99,8 @@ if gap_close_ns < topswitch_bbm_ns
 end
 echo "topswitch_bbm_ns = $&topswitch_bbm_ns"
 echo "topswitch_join_ns = $&topswitch_join_ns"
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

@@ -54,5 +54,8 @@ else
 end
 echo "far_plate_min_v = $&t3_min"
 echo "far_plate_max_v = $&t3_max"
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

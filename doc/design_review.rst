@@ -353,8 +353,8 @@ Cases worked through for the switch: the hold switch opens as soon as SAMPLE fal
 the join closes about 2 ns later, so VTH is never joined to TOP. The join settles in
 about 0.1 ns on the preamplifier's input, against 20 ns before the first decision of
 either conversion. The input's kT/C at the hold switch's opening is shared onto TOP as
-about 14 uV, below the sampler's own. While RST_N is low, SAMPLE is high, so the input
-is held at VTH. The comparator, comparator_memory and comparator_noise benches load the
+about 14 uV, below the sampler's own. While RST_N is low, SAMPLE is low, so the input
+is joined to TOP, which floats until the release closes the sampler. The comparator, comparator_memory and comparator_noise benches load the
 preamplifier through 1 kOhm instead of the switch, whose 1.5 kOhm is of the same order.
 The topswitch bench holds the order of the edges as rows: the join turns on 1.9 ns or
 more after the sampler and the hold are off and turns off 1.9 ns or more before the hold

@@ -16,6 +16,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SOURCES = {
     "channel": "transistors, extracted array",
     "channel35": "transistors, extracted array",
+    "channel_mismatch": "transistors, extracted array",
     "vcm_return": "transistors, extracted array",
     "agreement": "model and transistors, extracted array",
     "cdac_carry": "extracted array",

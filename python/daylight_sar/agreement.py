@@ -1,5 +1,5 @@
 """The agreement bench: the channel's transistors and the column model at the same corner
-and the same inputs, dV 0, 0.4 and 0.75 V on a 1.4 V reset level."""
+and the same inputs, dV 8 LSB, 0.4 and 0.75 V on a 1.4 V reset level."""
 
 import os
 import re
@@ -12,6 +12,7 @@ from . import characterise, column_model, spice
 
 DECK = os.path.join("benches", "agreement.sp")
 BENCH_TRIM = 8
+ROWS = 3
 
 
 ROOT_LINK = "project_root"
@@ -66,23 +67,24 @@ def main():
         if "agreement rows done" not in text:
             raise spice.SimulationError("the transistor rows are void")
         rows = re.findall(r"^row (\d): code (\d+) vrst (\S+) vsig (\S+)$", text, re.M)
-        if len(rows) != 4:
-            raise spice.SimulationError(f"{len(rows)} of 4 transistor rows printed")
+        if len(rows) != ROWS:
+            raise spice.SimulationError(f"{len(rows)} of {ROWS} transistor rows printed")
         codes = np.array([int(row[1]) for row in rows])
         vrst = np.array([float(row[2]) for row in rows])
         vsig = np.array([float(row[3]) for row in rows])
 
-        characterise.characterise(model_dir, root, mismatch=False)
+        characterise.characterise(model_dir, root, mismatch=False, decision_noise_deck=False)
         model_codes = column_model.convert(model_dir, 0, BENCH_TRIM, vrst, vsig, noise=False)
     except (spice.SimulationError, column_model.ModelError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
-    difference = model_codes[1:] - codes[1:]
-    for k in range(1, 4):
+    difference = model_codes - codes
+    for k in range(ROWS):
         print(f"agreement: dV {1e3 * (vrst[k] - vsig[k]):.1f} mV: transistors {codes[k]}, "
               f"model {model_codes[k]}")
     print(f"max_diff_lsb = {np.abs(difference).max()}")
+    print(f"agreement: cpu {spice.cpu_seconds():.1f} s")
     return 0
 
 

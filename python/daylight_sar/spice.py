@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -9,6 +10,13 @@ import numpy as np
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """User and system time of this process and the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def header_lines(header=None):

@@ -126,8 +126,10 @@ the plates return to VCM at the rising edge of c13, and eq is released at its fa
 edge, a whole cycle before conversion 2 decides its MSB. Conversion 2 runs from c14 to
 c23, and at the falling edge of c23 DCDS takes the complement of D2, or 1023 when the
 MSB of D1 is 0, and VALID pulses for one cycle, 940 ns after c0. Back-to-back rows leave
-an 80 ns VRST window. RST_N low closes the sampler, returns the plates to VCM, holds the
-latch clock low and clears DCDS and VALID.
+an 80 ns VRST window. RST_N low opens the sampler so that its boost capacitor charges,
+returns the plates to VCM, holds the latch clock low and clears DCDS and VALID. After
+RST_N rises the sampler closes in the second cycle and the first ROW_START is taken at the
+fourth rising CLK edge, so the first row also has an 80 ns VRST window.
 
 | Port | Direction | Asserted | Meaning |
 |---|---|---|---|
