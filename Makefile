@@ -83,10 +83,10 @@ CORNERS := tt,ss_cold,ff_hot
 CHOSEN ?= build/convergence/chosen
 convergence: rtl layout
 	@mkdir -p build/convergence doc/runs
-	$(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $(CORNERS) --samples 0 \
+	$(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $(CORNERS) --samples 0 -j 3 \
 	  --at accuracy_tight=1 --out build/convergence/tight > build/convergence/tight.log 2>&1 & \
 	if [ "$(CHOSEN)" = build/convergence/chosen ]; then \
-	  $(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $(CORNERS) --samples 0 \
+	  $(SIGNOFF) sim signoff/daylight_sar.toml channel channel35 --corner $(CORNERS) --samples 0 -j 3 \
 	    --out build/convergence/chosen > build/convergence/chosen.log 2>&1; \
 	fi; wait
 	./scripts/compare_codes $(CHOSEN) build/convergence/tight $(subst $(comma), ,$(CORNERS)) \

@@ -232,14 +232,15 @@ Limitations
 The comparator is equalised from the latch's decision until about 10 ns after the
 falling CLK edge (9.4 ns at ff_hot to 12.8 ns at ss_cold, the model bench's memory deck
 on the schematic), which covers the move and
-settling of the decided bit's plate. After an input of 350 mV it decides 0.4 mV of the
-other sign right at every corner (row comparator_recovery, schematic, TOP stepped through
-1 kOhm after the routed logic's delay). The preamplifier then has 7.2 ns before the latch
+settling of the decided bit's plate. After an input of 350 mV it decides 0.1 mV of the
+other sign right at every corner and 0.05 mV at tt and ff_hot, and after 10 mV it decides
+0.05 mV, the smallest input tried (rows comparator_recovery and comparator_memory,
+schematic, TOP stepped through 1 kOhm after the routed logic's delay). The preamplifier then has 7.2 ns before the latch
 fires at ss_cold.
 
-The first row after power-up is a dummy (see Input requirements). A lone plate's return
-to VCM takes 16.9 ns at ss_cold against the 5 ns budget of the switches, while the
-reversed array's return, the one the row uses, takes 13.1 ns of the 20 ns it is given.
+A lone plate's return to VCM takes 16.9 ns at ss_cold against the 5 ns budget of the
+switches, while the reversed array's return, the one the row uses, takes 12.8 ns of the
+20 ns it is given (refsw and vcm_return benches, schematic).
 
 Curves
 ------

@@ -3,7 +3,6 @@ and the same inputs, dV 8 LSB, 0.4 and 0.75 V on a 1.4 V reset level."""
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -28,30 +27,7 @@ def transistor_deck(root, workdir):
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(os.path.abspath(root), link)
-    cells = {name.lower() for name in
-             re.findall(r"^\.subckt\s+(\S+)", open(os.environ["SIGNOFF_NETLIST"]).read(), re.M | re.I)}
-
-    def expand(path):
-        lines = []
-        skipping = False
-        for line in open(os.path.join(root, path)).read().splitlines():
-            subckt = re.match(r"^\.subckt\s+(\S+)", line, re.I)
-            if subckt and subckt.group(1).lower() in cells:
-                skipping = True
-            if skipping:
-                skipping = not re.match(r"^\.ends", line, re.I)
-                continue
-            include = re.match(r"^\.include\s+(\S+)", line)
-            if line.startswith(".lib "):
-                lines.extend(spice.header_lines())
-            elif include:
-                lines.extend(expand(include.group(1)))
-            elif not line.startswith(".param vdd="):
-                lines.append(line.replace("$ROOT", ROOT_LINK))
-        return lines
-
-    text = "\n".join(expand(DECK))
-    return text.replace(".endc", 'echo "characterisation done"\n.endc', 1) + "\n"
+    return characterise.plain_deck(root, DECK, None, {}).replace("$ROOT", ROOT_LINK)
 
 
 def main():

@@ -7,6 +7,7 @@ import os
 import re
 
 import numpy as np
+from scipy import optimize, special
 
 from . import spice
 
@@ -26,6 +27,27 @@ VTH = 1.06
 BOLTZMANN = 1.380649e-23
 # conversion 2 decides each bit 13 cycles after conversion 1 decided the same bit
 CDS_INTERVAL = 13 * 40e-9
+DECISION_DECK = os.path.join("benches", "comparator_decision.sp")
+# the deck's one cell takes -2, -1, 0, 1 and 2 input steps in turn, a cycle each
+DECISION_LEVELS = np.arange(-2, 3)
+PRE_STEP = 4e-9
+# The latch is clocked as in the analog top, every 40 ns with 20 ns of evaluation, so that
+# it regenerates at ss_cold as it does in the channel. Its input pair's noise is drawn only
+# in a window from the clock's edge to past the decision, which keeps the time points of
+# the 20 ps draws at tt to that window.
+LATCH_CYCLES = 42
+LATCH_LEVELS = np.repeat(np.arange(-2, 3), 2)
+LATCH_EDGE = 20e-9
+# Draws every twentieth of the time to decide with 1 mV at the latch's input. The input
+# pair integrates for about a third of that, so each integration holds some seven draws.
+LATCH_DRAWS = 20
+# the window runs to twice that time, for the slower decisions near zero input
+LATCH_WINDOW = 2.0
+# warm-up decisions left out of each count
+SETTLING_DECISIONS = 2
+# the band where the check compares the preamplifier's transient output with its .noise
+CHECK_BAND = (2e6, 20e6)
+CHECK_MARGIN = 0.3
 
 
 def bench_references(root="."):
@@ -166,7 +188,7 @@ def column_deck(root):
     sample_times = [(k + 2) * period + 10e-9 for k in range(len(levels))]
     lines += [".control", "set num_threads=1", "set filetype=ascii",
               "ac lin 1 1k 1k", "let gain = vm(noutp, noutn)", "print gain",
-              "noise v(noutp, noutn) vninp dec 20 1 1g", "setplot noise1",
+              "noise v(noutp, noutn) vninp dec 20 1 1g 1", "setplot noise1",
               "write noise.raw onoise_spectrum", "setplot ac1",
               "tran 0.1n 3.4u 0 1n"]
     for k, t in enumerate(sample_times):
@@ -179,6 +201,409 @@ def column_deck(root):
         lines.append(f'echo "held {k} $&held_{k} $&heldl_{k} $&input_{k}"')
     lines += ["echo characterisation done", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(levels)
+
+
+def plain_deck(root, path, header, params):
+    """A bench deck for ngspice in workdir: the kit's library replaced by header and the
+    sign-off netlist, the cells' own files dropped, other includes written in, the deck's
+    supply left to the header and each .param in params set to its value."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not os.path.isfile(netlist):
+        raise spice.SimulationError("SIGNOFF_NETLIST must be set to a file")
+    cells = {name.lower() for name in
+             re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I)}
+    missing = set(params)
+
+    def expand(relative):
+        lines = []
+        skipping = False
+        for line in open(os.path.join(root, relative)).read().splitlines():
+            subckt = re.match(r"^\.subckt\s+(\S+)", line, re.I)
+            if subckt and subckt.group(1).lower() in cells:
+                skipping = True
+            if skipping:
+                skipping = not re.match(r"^\.ends", line, re.I)
+                continue
+            include = re.match(r"^\.include\s+(\S+)", line)
+            parameter = re.match(r"^\.param\s+(\w+)=", line)
+            if line.startswith(".lib "):
+                lines.extend(spice.header_lines(header))
+            elif include:
+                lines.extend(expand(include.group(1)))
+            elif parameter and parameter.group(1) == "vdd":
+                continue
+            elif parameter and parameter.group(1) in params:
+                name = parameter.group(1)
+                lines.append(f".param {name}={params[name]:.6e}")
+                missing.discard(name)
+            else:
+                lines.append(line)
+        return lines
+
+    lines = expand(path)
+    if missing:
+        raise ValueError(f"{path}: no .param for {', '.join(sorted(missing))}")
+    text = "\n".join(lines)
+    if ".endc" not in text:
+        raise ValueError(f"{path}: no control section")
+    return text.replace(".endc", 'echo "characterisation done"\n.endc', 1) + "\n"
+
+
+def sources_deck(header):
+    """.noise and AC transfers of the preamplifier loaded by the latch in reset, and of the
+    latch input pair at the start of evaluation: CLK high, its inner nodes held at the
+    supply, dp and dn through 1 ohm so that their noise currents can be read."""
+    lines = ["model characterisation: decision noise sources"]
+    lines += spice.header_lines(header)
+    lines += ["vdda vdda 0 {vdd}", "vth vth 0 1.06", "ib vdda ibias 5u",
+              "xbias ibias vbn vbc vdda 0 bias",
+              "vninp ninp 0 1.06 ac 1", "veqn eqn 0 0", "vclkn clkn 0 0",
+              "xpn ninp vth noutp noutn eqn vbn vbc vdda 0 preamp",
+              "xln noutp noutn clkn nq nqb ndone vdda 0 latch",
+              "iload vdda noutn dc 0 ac 0",
+              "xps vth vth soutp soutn eqn vbn vbc vdda 0 preamp",
+              "vlatchin soutp slatchp dc 0 ac 0", "vclks clks 0 {vdd}",
+              "xls slatchp soutn clks sq sqb sdone vdda 0 latch",
+              "vholdp vdda holdp 0", "rholdp holdp xls.dp 1",
+              "vholdn vdda holdn 0", "rholdn holdn xls.dn 1",
+              "vholdxp vdda xls.xp 0", "vholdxn vdda xls.xn 0",
+              ".control", "set num_threads=1", "set filetype=ascii",
+              "op", 'echo "output_cm $&v(noutp)"',
+              "ac dec 20 1 1g", "write sources_gain.raw v(noutp) v(noutn)",
+              "alter @vninp[acmag]=0", "alter @iload[acmag]=1",
+              "ac dec 20 1 1g", "write sources_load.raw v(noutp) v(noutn)",
+              "alter @iload[acmag]=0", "alter @vlatchin[acmag]=1",
+              "ac dec 10 1meg 10meg", "write sources_latch.raw v(xls.dp) v(xls.dn)",
+              "noise v(xls.dp, xls.dn) vlatchin dec 10 1meg 10meg 1", "setplot previous",
+              "write sources_latch_noise.raw all",
+              "alter @vlatchin[acmag]=0", "alter @vninp[acmag]=1",
+              "noise v(noutp, noutn) vninp dec 20 1 1g 1", "setplot previous",
+              "write sources_noise.raw all",
+              "echo characterisation done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _transfer(workdir, name, positive, negative):
+    plot = spice.read_raw(os.path.join(workdir, name))
+    vectors = next(iter(plot.values()))[0]
+    return np.real(vectors["frequency"]), vectors[positive] - vectors[negative]
+
+
+def _device(vectors, instance, device, part):
+    """A device's contribution to the output density (V/sqrt(Hz)), found by its path
+    whatever the model's name."""
+    prefix = f"onoise.m.{instance}.{device}."
+    names = [k for k in vectors if k.lower().startswith(prefix) and k.lower().endswith("." + part)
+             and k.count(".") == 5]
+    if len(names) != 1:
+        raise spice.SimulationError(f"no single {part} noise of {instance}.{device}")
+    return np.real(vectors[names[0]])
+
+
+def decision_sources(workdir):
+    """Thermal densities for the decision deck's sources, from each device's own .noise
+    part at its operating point, and the flicker part of the preamplifier's .noise."""
+    frequency, gain = _transfer(workdir, "sources_gain.raw", "v(noutp)", "v(noutn)")
+    _, load = _transfer(workdir, "sources_load.raw", "v(noutp)", "v(noutn)")
+    plot = spice.read_raw(os.path.join(workdir, "sources_noise.raw"))
+    vectors = next(v for k, v in plot.items() if "noise" in k.lower())[0]
+    if not np.allclose(np.real(vectors["frequency"]), frequency, rtol=1e-6):
+        raise spice.SimulationError("noise and AC frequencies differ")
+    total = np.real(vectors["onoise_spectrum"])
+
+    # flat thermal part, read where the outputs' pole has not yet set in
+    band = (frequency >= 1e3) & (frequency <= 1e5)
+    pair = [np.mean(_device(vectors, "xpn", d, "id")[band] ** 2 / np.abs(gain[band]) ** 2)
+            for d in ("xm1", "xm2")]
+    loads = [np.mean((_device(vectors, "xpn", a, "id")[band] ** 2
+                      + _device(vectors, "xpn", b, "id")[band] ** 2) / np.abs(load[band]) ** 2)
+             for a, b in (("xm3", "xm5"), ("xm4", "xm6"))]
+    flicker = np.zeros_like(frequency)
+    for name in vectors:
+        if name.lower().endswith(".1overf") and re.match(r"onoise\.m\.(xpn|xln|xbias)\.", name.lower()):
+            flicker += np.real(vectors[name]) ** 2
+    thermal = total ** 2 - flicker
+    modelled = (sum(pair) * np.abs(gain) ** 2 + sum(loads) * np.abs(load) ** 2)
+
+    _, latch_gain = _transfer(workdir, "sources_latch.raw", "v(xls.dp)", "v(xls.dn)")
+    plot = spice.read_raw(os.path.join(workdir, "sources_latch_noise.raw"))
+    latch_vectors = next(v for k, v in plot.items() if "noise" in k.lower())[0]
+    latch_pair = [float(_device(latch_vectors, "xls", d, "id")[0] ** 2 / np.abs(latch_gain[0]) ** 2)
+                  for d in ("xm1", "xm2")]
+
+    weight = (2 * np.pi * frequency * CDS_INTERVAL) ** 2
+    weight = weight / (1 + weight)
+    gain_dc = np.abs(gain[0])
+    return {
+        "frequency": frequency,
+        "gain": gain,
+        "load": load,
+        "thermal": thermal,
+        "pair_density": float(np.mean(pair)),
+        "load_density": float(np.mean(loads)),
+        "latch_density": float(np.mean(latch_pair)),
+        "gain_dc": float(gain_dc),
+        "modelled_share": float(np.trapezoid(modelled, frequency) / np.trapezoid(thermal, frequency)),
+        "thermal_input": float(np.sqrt(np.trapezoid(thermal, frequency)) / gain_dc),
+        # referred through the gain at dc, so that the outputs' pole bounds the band
+        "flicker_cds": float(np.sqrt(np.trapezoid(flicker * weight, frequency)) / gain_dc),
+        "flicker_total": float(np.sqrt(np.trapezoid(flicker, frequency)) / gain_dc),
+    }
+
+
+def latch_deck(header, root, output_cm, step, noise=None):
+    """Ten latches alone in the analog top's clock timing, each input at the preamplifier's
+    output level and behind its 600 fF, at -2 to 2 steps in pairs. noise is (density, draw
+    interval, window): the input pair's thermal noise, drawn in each cycle's window from
+    the clock's edge. Without it the deck prints each latch's time to decide."""
+    period = 40e-9
+    cycles = LATCH_CYCLES if noise else 3
+    stop = period * (cycles + 1)
+    draw = np.random.default_rng(17)
+    lines = ["model characterisation: latch input noise"]
+    lines += spice.header_lines(header)
+    lines += [f".include {os.path.abspath(os.path.join(root, 'spice', 'daylight_sar.sp'))}",
+              "vdda vdda 0 {vdd}",
+              "vclkin clkin 0 pulse(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)",
+              "xclkbuf clkin clk_a vdda 0 bufweak", "xlclk clk_a vdda latch_clkb vdda 0 nand2"]
+    for k, level in enumerate(LATCH_LEVELS):
+        difference = level * step
+        lines += [f"xlclkinv{k} latch_clkb latch_clk{k} vdda 0 invstrong",
+                  f"vsp{k} sp{k} 0 {output_cm + difference / 2:.6f}",
+                  f"vsn{k} sn{k} 0 {output_cm - difference / 2:.6f}",
+                  f"rsp{k} sp{k} outp{k} 1k", f"rsn{k} sn{k} outn{k} 1k",
+                  f"csp{k} outp{k} 0 0.6p", f"csn{k} outn{k} 0 0.6p",
+                  f"xlat{k} inp{k} inn{k} latch_clk{k} q{k} qb{k} done{k} vdda 0 latch",
+                  f"cq{k} q{k} 0 5f"]
+        for side in ("p", "n"):
+            if noise is None:
+                lines.append(f"vnoise{side}{k} out{side}{k} in{side}{k} 0")
+                continue
+            density, interval, window = noise
+            sigma = np.sqrt(density / (2 * interval))
+            count = int(np.ceil(window / interval))
+            points = ["0 0"]
+            for cycle in range(cycles):
+                start = period * cycle + LATCH_EDGE - 0.5e-9
+                values = np.concatenate(([0.0], draw.normal(0, sigma, count - 1), [0.0]))
+                points += [f"{start + i * interval:.6e} {v:.4e}" for i, v in enumerate(values)]
+            # Linear between draws the density at low frequency is still 2 sigma^2 interval.
+            lines.append(f"vnoise{side}{k} out{side}{k} in{side}{k} pwl(" + " ".join(points) + ")")
+    lines.append(".save v(vdda) " + " ".join(f"v(q{k}) v(done{k}) v(latch_clk{k})"
+                                             for k in range(LATCH_LEVELS.size)))
+    lines += [".control", "set num_threads=1", "option klu", "option trtol=1",
+              f"tran 10p {stop:.4e} 0 2n", "meas tran vsup find v(vdda) at=0.1n", "let half = vsup/2"]
+    if noise is None:
+        # the last cycle's edge and decision
+        for k in range(LATCH_LEVELS.size):
+            lines += [f"meas tran edge{k} when v(latch_clk{k})=half rise={cycles}",
+                      f"meas tran done{k} when v(done{k})=half rise={cycles}",
+                      f'echo "decide_{k} = $&done{k} $&edge{k}"']
+    else:
+        # decision k is read 18 ns after rising edge k, while the set-reset stage holds it
+        for k in range(LATCH_LEVELS.size):
+            lines.append("let ones = 0")
+            for cycle in range(SETTLING_DECISIONS, cycles):
+                t = period * cycle + LATCH_EDGE + 18e-9
+                lines += [f"meas tran qlevel find v(q{k}) at={t:.5e}",
+                          "if qlevel gt half", "let ones = ones + 1", "end"]
+            lines.append(f'echo "ones_{k} = $&ones"')
+        lines.append(f'echo "decisions_each = {cycles - SETTLING_DECISIONS}"')
+    lines += ["echo characterisation done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decision_times(text):
+    """The longest time from the latch clock's edge to DONE over the latches with 1 mV at
+    their inputs, from a noiseless latch deck's log."""
+    times = []
+    for k, level in enumerate(LATCH_LEVELS):
+        match = re.search(rf"^decide_{k} = (\S+) (\S+)\s*$", text, re.M)
+        if not match:
+            raise spice.SimulationError(f"latch {k} decision time not printed")
+        if abs(level) == 1:
+            times.append(float(match.group(1)) - float(match.group(2)))
+    if not times or min(times) <= 0:
+        raise spice.SimulationError("latch decision times out of range")
+    return max(times)
+
+
+def check_deck(header, pair_density, load_density, cycles=25):
+    """The preamplifier unclocked, loaded by a latch held in reset, with the decision deck's
+    sources, for its output spectrum against .noise."""
+    pair_sigma = np.sqrt(pair_density / (2 * PRE_STEP))
+    load_sigma = np.sqrt(load_density / (2 * PRE_STEP))
+    lines = ["model characterisation: decision noise sources against .noise"]
+    lines += spice.header_lines(header)
+    lines += ["vdda vdda 0 {vdd}", "vth vth 0 1.06", "veq eq 0 0", "vclk clk 0 0",
+              "ib vdda ibias 5u", "xbias ibias vbn vbc vdda 0 bias",
+              f"vnoisep vth inp dc 0 trrandom(2 {PRE_STEP:.4e} 0 {pair_sigma:.6e} 0)",
+              f"vnoisen vth inn dc 0 trrandom(2 {PRE_STEP:.4e} 0 {pair_sigma:.6e} 0)",
+              "xpre inp inn outp outn eq vbn vbc vdda 0 preamp",
+              f"inoisep vdda outp dc 0 trrandom(2 {PRE_STEP:.4e} 0 {load_sigma:.6e} 0)",
+              f"inoisen vdda outn dc 0 trrandom(2 {PRE_STEP:.4e} 0 {load_sigma:.6e} 0)",
+              "xlat outp outn clk q qb done vdda 0 latch",
+              ".save v(outp) v(outn)",
+              ".control", "set num_threads=1", "option klu",
+              f"tran 20p {cycles * 1e-6 + 0.2e-6:.4e} 0 0.5n",
+              "set filetype=ascii", "write check.raw v(outp) v(outn)",
+              "echo characterisation done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decision_counts(text, cells):
+    """Ones decided by each cell, and the decisions each made, from a decision deck's log."""
+    match = re.search(r"^decisions_each = (\d+)\s*$", text, re.M)
+    if not match:
+        raise spice.SimulationError("decision count not printed")
+    each = int(match.group(1))
+    ones = np.zeros(cells, dtype=int)
+    for k in range(cells):
+        found = re.findall(rf"^ones_{k} = (\d+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise spice.SimulationError(f"ones of cell {k} not printed once")
+        ones[k] = int(found[0])
+    if each < 1 or np.any(ones > each):
+        raise spice.SimulationError("decision counts out of range")
+    return ones, each
+
+
+def deck_decisions(text, workdir, period=40e-9, read_after=38e-9):
+    """Ones decided at each of the decision deck's inputs, read from its rawfile at the
+    cycles its log names, and the decisions at each."""
+    first = re.search(r"^first_decision = (\d+)\s*$", text, re.M)
+    each = re.search(r"^decisions_each = (\d+)\s*$", text, re.M)
+    if not first or not each:
+        raise spice.SimulationError("decision cycles not printed")
+    first, count = int(first.group(1)), int(each.group(1))
+    levels = DECISION_LEVELS.size
+    if count < levels or count % levels:
+        raise spice.SimulationError("decision count is no whole number of input rounds")
+    plot = spice.read_raw(os.path.join(workdir, "decision.raw"))
+    vectors = plot[[k for k in plot if k.lower().startswith("transient")][0]][0]
+    time = vectors["time"]
+    cycles = np.arange(first, first + count)
+    reads = period * cycles + read_after
+    if reads[-1] > time[-1]:
+        raise spice.SimulationError("decision deck ends before its last decision")
+    half = vectors["v(vdda)"][0] / 2
+    decided = np.interp(reads, time, vectors["v(q)"])
+    if np.any(np.abs(decided - half) < 0.3 * half):
+        raise spice.SimulationError("the comparator holds no logic level at a decision")
+    ones = np.bincount(cycles % levels, weights=decided > half, minlength=levels)
+    return ones.astype(int), count // levels
+
+
+def fit_s_curve(inputs, ones, totals):
+    """Mean and sigma of a normal cumulative curve through the fraction of ones decided at
+    each input, by maximum likelihood. Fails when the inputs do not reach both sides of the
+    curve."""
+    inputs = np.asarray(inputs, dtype=float)
+    ones = np.asarray(ones, dtype=float)
+    totals = np.broadcast_to(np.asarray(totals, dtype=float), inputs.shape)
+    if inputs.shape != ones.shape or inputs.size < 3 or np.any(totals < 1):
+        raise ValueError("an S-curve needs at least three inputs, each with decisions")
+    if np.any(ones < 0) or np.any(ones > totals):
+        raise ValueError("more ones than decisions")
+    fraction = ones / totals
+    if ones.sum() == 0 or ones.sum() == totals.sum():
+        raise ValueError("the inputs do not reach both sides of the S-curve")
+    if not np.any((fraction > 0) & (fraction < 1)):
+        raise ValueError("no input falls inside the S-curve, so its sigma is not measured")
+    scale = np.ptp(inputs) or 1.0
+
+    def cost(p):
+        z = (inputs / scale - p[0]) * np.exp(-p[1])
+        return -np.sum(ones * special.log_ndtr(z) + (totals - ones) * special.log_ndtr(-z))
+
+    result = optimize.minimize(cost, [0.0, np.log(0.25)], method="Nelder-Mead",
+                               options={"xatol": 1e-7, "fatol": 1e-9, "maxiter": 4000})
+    if not result.success:
+        raise ValueError(f"S-curve fit failed: {result.message}")
+    return float(result.x[0] * scale), float(np.exp(result.x[1]) * scale)
+
+
+def check_spectrum(workdir, sources):
+    """Output density of the check deck's unclocked preamplifier against its .noise thermal
+    part over CHECK_BAND, as a ratio of powers."""
+    plot = spice.read_raw(os.path.join(workdir, "check.raw"))
+    vectors = plot[[k for k in plot if k.lower().startswith("transient")][0]][0]
+    time = vectors["time"]
+    step = 0.5e-9
+    grid = np.arange(time[0] + 200e-9, time[-1], step)
+    output = np.interp(grid, time, vectors["v(outp)"] - vectors["v(outn)"])
+    segment = int(round(1e-6 / step))
+    count = output.size // segment
+    if count < 2:
+        raise spice.SimulationError("check deck too short for the spectrum check")
+    window = np.hanning(segment)
+    power = np.zeros(segment // 2 + 1)
+    for k in range(count):
+        piece = output[k * segment:(k + 1) * segment]
+        piece = (piece - piece.mean()) * window
+        power += np.abs(np.fft.rfft(piece)) ** 2
+    density = 2 * power / count * step / np.sum(window ** 2)
+    bins = np.fft.rfftfreq(segment, step)
+    inside = (bins >= CHECK_BAND[0]) & (bins <= CHECK_BAND[1])
+    expected = np.interp(bins[inside], sources["frequency"], sources["thermal"])
+    return float(np.sum(density[inside]) / np.sum(expected))
+
+
+def decision_noise(workdir, root):
+    """The comparator's decision noise referred to TOP: the latch's input noise from its own
+    run, then preamplifier and latch in the analog top's timing, each as an S-curve, with
+    the flicker part of .noise after the two conversions' cancellation added."""
+    started = spice.cpu_seconds()
+    header = spice.nominal_header(workdir)
+    text = spice.run(sources_deck(header), "sources", workdir)
+    match = re.search(r"^output_cm (\S+)$", text, re.M)
+    if not match:
+        raise spice.SimulationError("preamplifier output level not printed")
+    output_cm = float(match.group(1))
+    sources = decision_sources(workdir)
+
+    spice.run(check_deck(header, sources["pair_density"], sources["load_density"]),
+              "check", workdir)
+    ratio = check_spectrum(workdir, sources)
+    if abs(ratio - 1) > CHECK_MARGIN:
+        raise spice.SimulationError(f"decision deck sources give {ratio:.2f} of the .noise "
+                                    f"thermal power in {CHECK_BAND[0] / 1e6:.0f} to "
+                                    f"{CHECK_BAND[1] / 1e6:.0f} MHz")
+
+    text = spice.run(latch_deck(header, root, output_cm, 1e-3), "latch_time", workdir)
+    decide = decision_times(text)
+    interval = decide / LATCH_DRAWS
+    # first guess of the latch's sigma, integrating for a third of the decision time
+    latch_step = 1.25 * np.sqrt(3 * sources["latch_density"] / decide)
+    text = spice.run(latch_deck(header, root, output_cm, latch_step,
+                                (sources["latch_density"], interval, LATCH_WINDOW * decide)),
+                     "latch_noise", workdir)
+    ones, each = decision_counts(text, LATCH_LEVELS.size)
+    _, latch_sigma = fit_s_curve(LATCH_LEVELS * latch_step, ones, each)
+
+    # the preamplifier's gain at the latch's edge is between 3 and 9
+    predicted = np.hypot(sources["thermal_input"], latch_sigma / 5)
+    input_step = 1.25 * predicted
+    params = {"pair_density": sources["pair_density"], "load_density": sources["load_density"],
+              "latch_sigma": latch_sigma, "input_step": input_step}
+    text = spice.run(plain_deck(root, DECISION_DECK, header, params), "decision", workdir)
+    ones, each = deck_decisions(text, workdir)
+    mean, sigma = fit_s_curve(DECISION_LEVELS * input_step, ones, each)
+    return {
+        "decision_sigma": sigma,
+        "decision_mean": mean,
+        "decisions": int(each * DECISION_LEVELS.size),
+        "input_step": input_step,
+        "latch_sigma": latch_sigma,
+        "latch_decide": decide,
+        "flicker_cds": sources["flicker_cds"],
+        "flicker_total": sources["flicker_total"],
+        "thermal_input": sources["thermal_input"],
+        "modelled_share": sources["modelled_share"],
+        "check_ratio": ratio,
+        "noise": float(np.hypot(sigma, sources["flicker_cds"])),
+        "cpu_seconds": spice.cpu_seconds() - started,
+    }
 
 
 def plate_delay(root="."):
@@ -325,9 +750,10 @@ def parse_injection(text, count):
     return inputs, held - inputs, held_low - VCM
 
 
-def characterise(workdir, root=".", mismatch=None):
-    """Runs both decks and writes the model's parameter files into workdir. Returns a
-    dict of the figures worth printing."""
+def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
+    """Runs the decks and writes the model's parameter files into workdir. Returns a dict
+    of the figures worth printing. Without the decision-noise decks the comparator's noise
+    is the preamplifier's .noise after the two conversions' cancellation of slow noise."""
     if mismatch is None:
         mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     columns = COLUMNS if mismatch else 1
@@ -359,6 +785,7 @@ def characterise(workdir, root=".", mismatch=None):
         raise spice.SimulationError("preamplifier gain not printed")
     noise_total, noise_cds = comparator_noise(workdir, float(match.group(1)))
     grid, table, c_top = device_charge(workdir)
+    decision = decision_noise(workdir, root) if decision_noise_deck else None
     inputs, injection, injection_low = parse_injection(text, levels)
     # on the grid of the levels set, from the levels the column actually reached
     injection = np.interp(INJECTION_GRID, inputs, injection)
@@ -385,7 +812,8 @@ def characterise(workdir, root=".", mismatch=None):
         handle.write(" ".join(f"{x:.9e}" for x in injection) + "\n")
         handle.write(" ".join(f"{x:.9e}" for x in injection_low) + "\n")
     with open(os.path.join(workdir, "comparator.txt"), "w") as handle:
-        handle.write(f"{columns} {noise_cds:.9e} {MEMORY_PREVIOUS.size}\n")
+        noise = decision["noise"] if decision else noise_cds
+        handle.write(f"{columns} {noise:.9e} {MEMORY_PREVIOUS.size}\n")
         handle.write(" ".join(f"{x:.6e}" for x in MEMORY_PREVIOUS) + "\n")
         handle.write(" ".join(f"{x:.6e}" for x in memory) + "\n")
         handle.write("\n".join(f"{x:.9e}" for x in offset) + "\n")
@@ -406,4 +834,5 @@ def characterise(workdir, root=".", mismatch=None):
         "memory_mv": [float(x) * 1e3 for x in memory],
         "memory_beyond": [bool(x) for x in memory_beyond],
         "injection_mv": [float(x) * 1e3 for x in injection],
+        "decision": decision,
     }

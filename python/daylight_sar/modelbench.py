@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from . import characterise, column_model, linearity, trim
+from . import characterise, column_model, linearity, spice, trim
 
 LSB = 0.8 / 1024
 COLUMNS = 256
@@ -158,6 +158,7 @@ def main():
     print(f"model: worst DNL {column_yield.dnl_lsb.max():.3f} LSB, worst INL {column_yield.inl_lsb.max():.3f} LSB")
     print(f"model: fpn dark {noise['dark']:.3f} LSB, at 25 mV {noise['25mv']:.3f} LSB")
     print(f"model: {time.time() - started:.0f} s")
+    print(f"model: cpu {spice.cpu_seconds():.1f} s")
     print(f"fpn_sigma_lsb = {max(noise.values()):.4f}")
     print(f"lin_yield_pct = {column_yield.yield_pct:.2f}")
     print(f"missing_code_columns = {column_yield.missing_code_columns}")
