@@ -46,7 +46,8 @@ def main(argv):
         if not spec.is_dir():
             print(f"cpu_table: no {spec}, run make test first", file=sys.stderr)
             return 1
-        for log in sorted(spec.glob("*/*/run.log")):
+        logs = sorted(list(spec.glob("*/*/run.log")) + list(spec.glob("*/*/command.log")))
+        for log in logs:
             bench, where = log.parent.parent.name, log.parent.name
             found = run_minutes(log.read_text(errors="replace"))
             if found is None:
