@@ -206,5 +206,8 @@ else
   echo "refsw: a path did not switch, so no refsw_bbm_ns"
 end
 echo "refsw_vdda_pj = $&refsw_vdda_pj"
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end

@@ -143,5 +143,8 @@ if const.settled = 1
 else
   echo "vcm_return: TOP did not settle within the run, so no vcm_return_ns"
 end
+
+* run time for the CPU table in doc/runs
+rusage totalcputime
 .endc
 .end
