@@ -178,6 +178,10 @@ reset. The first row then samples VRST for two cycles, as a row that follows ano
    * - Fourth
      - ROW_START is taken (c0), and the sampler opens on VRST at its falling edge
 
+The first row after reset converts as any other. At 35 MHz it reads 0.4 V below 1.25 V as
+512, 510 and 514 at tt, ss_cold and ff_hot against 511.5 (channel35, row
+first_row_after_reset, extracted array, clean-clone run of .ci/run at ab00ad4).
+
 ROW_START may be held high through the reset. A ROW_START that is high only at the first
 three edges is ignored and not remembered. RST_N launched like ROW_START is taken in at
 the next rising edge. If it rises within the recovery time of an edge, the release can

@@ -362,17 +362,119 @@ closes again, and it is on 4.0 ns or less after SAMPLE falls (``signoff sim`` at
 corners, schematic). At the four crossings of ``make crossings`` the same bench reads
 1.93 ns and 4.13 ns at worst; the other blocks' crossings were not run again.
 
+Review after the model
+----------------------
+
+The landed work was run on a clean clone and read block by block, with the channel at
+ss_cold written out and a profile of the channel at tt (T1 to T6). The plan for the
+reset and the CPU budget was then reviewed once more (E3 and E4; E1, E2 and E5 concern
+the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
+``time .ci/run`` on a clean clone of that commit with an empty HOME, on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - T1
+     - serious
+     - .ci/run took 281 CPU-minutes (48 minutes on 8 cores), about 140 minutes on a
+       two-core machine against CI's 120. The whole-channel transients took 219 of
+       them, and the ten reference switches held 460 of the channel's 642 MOSFETs.
+     - A compact break-before-make driver, 26 MOSFETs a switch in place of 46, whose
+       paths wait on the other paths' gates (failure note refsw_compact_driver). The
+       mismatch rows moved to channel_mismatch, four rows a sample (dark at 1.1 V, 8 LSB
+       below 1.4 V, 0.75 V below 1.4 V, 0.1 V below 1.1 V). channel35 keeps three rows
+       (the first row after reset, a reset level below VTH, 0.75 V below 1.4 V) and
+       agreement three. Every run still reads and checks its codes, and no setting was
+       relaxed.
+     - Run ab00ad4: 97.9 CPU-minutes (user 96.4, system 1.4), 15.3 minutes of wall time,
+       no bench run over 20 minutes (doc/runs/cpu.txt). refsw_break_before_make reads
+       0.319 ns at ff_hot, refsw_vcm_return 12.82 ns at ss_cold, and refsw_settling
+       16.86 ns at ss_cold, open as before. ``make convergence`` gives equal codes in
+       every row at every corner (doc/runs/convergence.txt).
+   * - T2
+     - serious
+     - At ss_cold the preamplifier gives the latch 2.9 times TOP's step at its clock
+       edge, not 9.4, so the latch's own noise reaches TOP divided by about 3. The
+       model's 70.9 uV a decision is the preamplifier's .noise alone.
+     - A transient of preamplifier and latch in the analog top's timing with seeded
+       noise sources sized from .noise, fitted as an S-curve (benches/comparator_decision.sp
+       and the characterisation's decision_noise).
+     - Open, in signoff/pending as comparator_decision_noise, with two recorded attempts
+       (failure notes decision_noise_latch_ss_cold, decision_noise_breakpoints and
+       decision_noise_flicker_band). The model still takes the preamplifier's .noise,
+       and sndr reads 57.65, 57.61 and 57.48 dB (run ab00ad4), without the latch's share.
+   * - T3
+     - minor
+     - comparator_memory and comparator_recovery read exactly their 400 uV limit, the
+       smallest input tried.
+     - The inputs halve down to 0.05 mV after 10 mV and after 350 mV.
+     - Run ab00ad4: comparator_memory 50 uV at every corner, comparator_recovery 100 uV
+       at ss_cold and 50 uV at tt and ff_hot.
+   * - T4
+     - minor
+     - The first row after power-up read 0.4 V as 493 for about 511 at ss_cold, because
+       the boost capacitor charges only while the sampler is open and reset closed it.
+     - SAMPLE is low while RST_N is low, and a count of rising CLK edges releases the
+       sampler at the second and takes ROW_START from the fourth (failure note
+       reset_boost_uncharged). The channel benches keep CLK running through reset.
+     - channel35 ``first_row_error_lsb`` (row first_row_after_reset), run ab00ad4: 512,
+       510 and 514 at tt, ss_cold and ff_hot, 0.5, -1.5 and 2.5 LSB from ideal. The
+       reset test expects SAMPLE low in reset.
+   * - T5
+     - minor
+     - agreement at dV 0 read code 0 on both sides, where a negative difference clips
+       unseen.
+     - dV 8 LSB in its place, with 0.4 and 0.75 V, VRST 1.4 V.
+     - Run ab00ad4: transistors 8, 512, 961 against model 7, 512, 960 at tt; 8, 511, 958
+       against the same at ss_cold; 8, 514, 964 against 7, 513, 963 at ff_hot. The
+       locked row's description still names dV 0.
+   * - T6
+     - serious (stretch)
+     - sndr_stretch reads 57.5 to 57.8 dB, and two quantisations cap it at 58.46 dB.
+     - An eleventh decision of conversion 1 on a half-unit plate.
+     - Not built yet.
+   * - E3
+     - serious
+     - Compact switches alone leave about 140 to 167 CPU-minutes, and a ten-row channel
+       run about 26.
+     - As T1, with a CPU table a bench run made from the run.
+     - Run ab00ad4: a channel run takes 9.3 to 9.6 minutes (ngspice's own run time,
+       eight runs at once), channel35 2.9 to 3.3, channel_mismatch 3.5 to 4.1, agreement
+       3.9 to 4.4 and a model run 1.1 to 3.3 CPU-minutes.
+   * - E4
+     - serious
+     - The benches held RST_N low for 5.2 ns before CLK's first edge, with ROW_START
+       already high, so a counter cleared by RST_N could not run during reset.
+     - As T4. RST_N is released 1 ns after CLK's first falling edge, and the first row's
+       c0 is the fourth rising edge after it. The datasheet gives the minimum RST_N
+       width, 5 ns.
+     - logic and reset benches (failures 0 of 602 conversions, reset_value_errors 0,
+       unknown_outputs 0), the RTL testbench, and channel35's first row at every corner.
+
+Item 6 of that review, figures without a named run, is mended in signoff/pending and in
+the README, whose table ``make results`` writes from the clean-clone run.
+
 Mismatch
 --------
 
-The channel runs at tt with three fixed-seed mismatch samples in CI (rows
-dark_level_mismatch and function_mismatch): dark_level reads -0.5, 0.5 and 0.5 LSB
-and function 2.5 LSB in each sample. The comparator_offset bench draws 24
-preamplifiers and 12 latches a sample in one deck, two samples at each corner. The
-offset, the preamplifier's plus the latch's over the preamplifier's gain, reads 25.5 to
-37.6 mV for the mean plus six sigma against the 40 mV margin below VTH (the 60 mV above
-is wider), and at most 14.1 mV for one instance. The loop gain of the cross-coupled
-loads stays at 0.77 or less, so the preamplifier never latches. The first loads,
+The channel_mismatch bench runs the whole channel at tt with three fixed-seed mismatch
+samples in CI (rows dark_level_mismatch and function_mismatch): dark at 1.1 V and 8 LSB
+below 1.4 V for the dark level, 0.75 V below 1.4 V and 0.1 V below 1.1 V for the
+transfer. In run ab00ad4 it reads codes 0, 8, 960, 128 in the first sample and 0, 7,
+960, 128 in the other two, so dark_level is 0.5 and -0.5 LSB and function 0.5 LSB in
+each sample. The comparator_offset bench draws 24
+preamplifiers and 12 latches a sample in one deck, two samples at tt for the offset rows
+and at each corner for the loop gain. In run ab00ad4 the offset, the preamplifier's plus
+the latch's over the preamplifier's gain, reads 35.4 and 26.4 mV for the mean plus six
+sigma against the 40 mV margin below VTH (the 60 mV above is wider), and at most 12.2 mV
+for one instance. The loop gain of the cross-coupled loads stays at 0.77 or less, so the
+preamplifier never latches. The first loads,
 1.8/0.15, read up to 42 mV (failure note comparator_offset).
 
 Crossings
@@ -386,8 +488,14 @@ doc/runs/crossings.txt. It was run again with the comparator's new equaliser tim
 every row held there but one. The first run put the sampler's
 boosted gate 2.0 V over TOP at ff_hot_highrc, past the 1.95 V rating, so the boost
 capacitor went from 6 to 5 um square, and the rerun reads 1.942 V there and 1.919 V at
-ff_hot. refsw_settling reads 13.0 ns at ss_cold_lowrc, the lone plate's return to VCM
-that is listed for ss_cold, while the reversed array returns in 11.2 ns there.
-comparator_recovery read 800 uV at ff_hot_highrc with five equal stages in the equaliser
-pulse, whose end came 8.6 ns after the edge there; with the last stage longer it reads
-400 uV at every crossing (failure note comparator_memory_large_input).
+ff_hot. comparator_recovery read 800 uV at ff_hot_highrc with five equal stages in the
+equaliser pulse, whose end came 8.6 ns after the edge there, and 400 uV with the last
+stage longer (failure note comparator_memory_large_input).
+
+The crossings were run once more with the compact switches and the memory inputs down to
+0.05 mV. refsw_settling reads 12.97 ns at ss_cold_lowrc, the lone plate's return to VCM
+that is listed for ss_cold, while the reversed array returns in 10.92 ns there, and
+refsw_break_before_make reads 0.319 ns at ff_hot_highrc, as at ff_hot. comparator_memory
+reads 50 uV at every crossing. comparator_recovery reads 50 or 100 uV at three crossings
+and 400 uV at ff_hot_highrc, where 200 uV after 350 mV was decided wrong, so its margin is
+smallest there.

@@ -78,10 +78,18 @@ Characterisation
        memory, and at a truncation tolerance of 1, which resolves the latch as a run at
        reltol 1e-4 does
    * - Comparator noise
-     - .noise of the preamplifier loaded by the latch, referred to its input, with noise
-       below the CDS interval weighted by (2 pi f T)^2 / (1 + (2 pi f T)^2), T = 520 ns,
-       because the two conversions of a row cancel it. This is an estimate. The latch's
-       own noise is left out.
+     - The decision noise, one draw a decision in both conversions. One comparator of
+       the analog top (benches/comparator_decision.sp: preamplifier, latch, equaliser
+       drive and latch clock at 25 MHz, TOP through 1 kOhm into the array) decides 200
+       times at each of five inputs around VTH, with the thermal noise of the
+       preamplifier's pair and loads and of the latch's input pair as seeded trrandom
+       sources sized from their .noise at the corner, and a normal curve is fitted to
+       the fraction of ones. A check deck holds the preamplifier's sources to its .noise
+       thermal power within 30 %. The flicker part of the preamplifier's .noise is added
+       in quadrature after weighting by (2 pi f T)^2 / (1 + (2 pi f T)^2), T = 520 ns,
+       because the two conversions of a row cancel it. That weighting is an estimate, and
+       the latch's devices other than its input pair are left out. The figure is printed
+       as cmp_decision_noise_uv, row comparator_decision_noise.
    * - kT/C
      - kT over TOP's whole capacitance at 1.2 V while sampling, and over TOPL's
    * - References

@@ -16,3 +16,10 @@ twice the step, with the same error, and the check deck stopped at 8 ns with a 4
 when its transient was given a 0.5 ns print step. With a 20 ps print step, as the decision
 deck has, the check deck ran through 25 us at tt (development run, schematic). The decks
 keep the 4 ns step and the 20 ps print step.
+
+Later, eight latch sources that each drew once a cycle, 5 to 6.75 ns after the falling
+edge, stopped the one-cell deck at 2.6065 us with "Timestep too small" (development run,
+schematic, tt). TOP's waveform repeats every 200.5 ns, and its thirteenth repeat fell on
+the 6.5 ns source's own series. The latch sources now draw on the preamplifier sources'
+4 ns series, with the same step and delay, so their breakpoints are the same numbers and
+add none.

@@ -32,19 +32,8 @@ DECISION_DECK = os.path.join("benches", "comparator_decision.sp")
 DECISION_LEVELS = np.arange(-2, 3)
 PRE_STEP = 4e-9
 # The latch is clocked as in the analog top, every 40 ns with 20 ns of evaluation, so that
-# it regenerates at ss_cold as it does in the channel. Its input pair's noise is drawn only
-# in a window from the clock's edge to past the decision, which keeps the time points of
-# the 20 ps draws at tt to that window.
-LATCH_CYCLES = 42
+# it regenerates at ss_cold as it does in the channel.
 LATCH_LEVELS = np.repeat(np.arange(-2, 3), 2)
-LATCH_EDGE = 20e-9
-# Draws every twentieth of the time to decide with 1 mV at the latch's input. The input
-# pair integrates for about a third of that, so each integration holds some seven draws.
-LATCH_DRAWS = 20
-# the window runs to twice that time, for the slower decisions near zero input
-LATCH_WINDOW = 2.0
-# warm-up decisions left out of each count
-SETTLING_DECISIONS = 2
 # the band where the check compares the preamplifier's transient output with its .noise
 CHECK_BAND = (2e6, 20e6)
 CHECK_MARGIN = 0.3
@@ -52,7 +41,7 @@ CHECK_MARGIN = 0.3
 
 def bench_references(root="."):
     """VREFP, VCM, VREFN and VTH as the channel benches set them."""
-    text = open(os.path.join(root, "benches", "channel_setup.sp")).read()
+    text = read_text(os.path.join(root, "benches", "channel_setup.sp"))
     match = re.search(r"^\.param gain_ref=([0-9.eE+-]+)", text, re.M)
     if not match:
         raise ValueError("benches/channel_setup.sp: no gain_ref")
@@ -203,6 +192,11 @@ def column_deck(root):
     return "\n".join(lines) + "\n", len(levels)
 
 
+def read_text(path):
+    with open(path) as handle:
+        return handle.read()
+
+
 def plain_deck(root, path, header, params):
     """A bench deck for ngspice in workdir: the kit's library replaced by header and the
     sign-off netlist, the cells' own files dropped, other includes written in, the deck's
@@ -211,13 +205,13 @@ def plain_deck(root, path, header, params):
     if not netlist or not os.path.isfile(netlist):
         raise spice.SimulationError("SIGNOFF_NETLIST must be set to a file")
     cells = {name.lower() for name in
-             re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I)}
+             re.findall(r"^\.subckt\s+(\S+)", read_text(netlist), re.M | re.I)}
     missing = set(params)
 
     def expand(relative):
         lines = []
         skipping = False
-        for line in open(os.path.join(root, relative)).read().splitlines():
+        for line in read_text(os.path.join(root, relative)).splitlines():
             subckt = re.match(r"^\.subckt\s+(\S+)", line, re.I)
             if subckt and subckt.group(1).lower() in cells:
                 skipping = True
@@ -351,16 +345,14 @@ def decision_sources(workdir):
     }
 
 
-def latch_deck(header, root, output_cm, step, noise=None):
+def latch_deck(header, root, output_cm, step):
     """Ten latches alone in the analog top's clock timing, each input at the preamplifier's
-    output level and behind its 600 fF, at -2 to 2 steps in pairs. noise is (density, draw
-    interval, window): the input pair's thermal noise, drawn in each cycle's window from
-    the clock's edge. Without it the deck prints each latch's time to decide."""
+    output level and behind its 600 fF, at -2 to 2 steps in pairs, printing each latch's
+    clock edge and time to decide in the third cycle."""
     period = 40e-9
-    cycles = LATCH_CYCLES if noise else 3
+    cycles = 3
     stop = period * (cycles + 1)
-    draw = np.random.default_rng(17)
-    lines = ["model characterisation: latch input noise"]
+    lines = ["model characterisation: latch time to decide"]
     lines += spice.header_lines(header)
     lines += [f".include {os.path.abspath(os.path.join(root, 'spice', 'daylight_sar.sp'))}",
               "vdda vdda 0 {vdd}",
@@ -371,61 +363,36 @@ def latch_deck(header, root, output_cm, step, noise=None):
         lines += [f"xlclkinv{k} latch_clkb latch_clk{k} vdda 0 invstrong",
                   f"vsp{k} sp{k} 0 {output_cm + difference / 2:.6f}",
                   f"vsn{k} sn{k} 0 {output_cm - difference / 2:.6f}",
-                  f"rsp{k} sp{k} outp{k} 1k", f"rsn{k} sn{k} outn{k} 1k",
-                  f"csp{k} outp{k} 0 0.6p", f"csn{k} outn{k} 0 0.6p",
+                  f"rsp{k} sp{k} inp{k} 1k", f"rsn{k} sn{k} inn{k} 1k",
+                  f"csp{k} inp{k} 0 0.6p", f"csn{k} inn{k} 0 0.6p",
                   f"xlat{k} inp{k} inn{k} latch_clk{k} q{k} qb{k} done{k} vdda 0 latch",
                   f"cq{k} q{k} 0 5f"]
-        for side in ("p", "n"):
-            if noise is None:
-                lines.append(f"vnoise{side}{k} out{side}{k} in{side}{k} 0")
-                continue
-            density, interval, window = noise
-            sigma = np.sqrt(density / (2 * interval))
-            count = int(np.ceil(window / interval))
-            points = ["0 0"]
-            for cycle in range(cycles):
-                start = period * cycle + LATCH_EDGE - 0.5e-9
-                values = np.concatenate(([0.0], draw.normal(0, sigma, count - 1), [0.0]))
-                points += [f"{start + i * interval:.6e} {v:.4e}" for i, v in enumerate(values)]
-            # Linear between draws the density at low frequency is still 2 sigma^2 interval.
-            lines.append(f"vnoise{side}{k} out{side}{k} in{side}{k} pwl(" + " ".join(points) + ")")
     lines.append(".save v(vdda) " + " ".join(f"v(q{k}) v(done{k}) v(latch_clk{k})"
                                              for k in range(LATCH_LEVELS.size)))
     lines += [".control", "set num_threads=1", "option klu", "option trtol=1",
               f"tran 10p {stop:.4e} 0 2n", "meas tran vsup find v(vdda) at=0.1n", "let half = vsup/2"]
-    if noise is None:
-        # the last cycle's edge and decision
-        for k in range(LATCH_LEVELS.size):
-            lines += [f"meas tran edge{k} when v(latch_clk{k})=half rise={cycles}",
-                      f"meas tran done{k} when v(done{k})=half rise={cycles}",
-                      f'echo "decide_{k} = $&done{k} $&edge{k}"']
-    else:
-        # decision k is read 18 ns after rising edge k, while the set-reset stage holds it
-        for k in range(LATCH_LEVELS.size):
-            lines.append("let ones = 0")
-            for cycle in range(SETTLING_DECISIONS, cycles):
-                t = period * cycle + LATCH_EDGE + 18e-9
-                lines += [f"meas tran qlevel find v(q{k}) at={t:.5e}",
-                          "if qlevel gt half", "let ones = ones + 1", "end"]
-            lines.append(f'echo "ones_{k} = $&ones"')
-        lines.append(f'echo "decisions_each = {cycles - SETTLING_DECISIONS}"')
+    for k in range(LATCH_LEVELS.size):
+        lines += [f"meas tran edge{k} when v(latch_clk{k})=half rise={cycles}",
+                  f"meas tran done{k} when v(done{k})=half rise={cycles}",
+                  f'echo "decide_{k} = $&done{k} $&edge{k}"']
     lines += ["echo characterisation done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def decision_times(text):
-    """The longest time from the latch clock's edge to DONE over the latches with 1 mV at
-    their inputs, from a noiseless latch deck's log."""
-    times = []
+def decision_times(text, period=40e-9, cycle=2):
+    """The latch clock's edge within its cycle and the longest time from that edge to DONE
+    over the latches with 1 mV at their inputs, from a latch deck's log."""
+    edges, times = [], []
     for k, level in enumerate(LATCH_LEVELS):
         match = re.search(rf"^decide_{k} = (\S+) (\S+)\s*$", text, re.M)
         if not match:
             raise spice.SimulationError(f"latch {k} decision time not printed")
+        edges.append(float(match.group(2)) - period * cycle)
         if abs(level) == 1:
             times.append(float(match.group(1)) - float(match.group(2)))
-    if not times or min(times) <= 0:
+    if not times or min(times) <= 0 or not 0 < min(edges) <= max(edges) < period:
         raise spice.SimulationError("latch decision times out of range")
-    return max(times)
+    return float(np.mean(edges)), max(times)
 
 
 def check_deck(header, pair_density, load_density, cycles=25):
@@ -440,8 +407,9 @@ def check_deck(header, pair_density, load_density, cycles=25):
               f"vnoisep vth inp dc 0 trrandom(2 {PRE_STEP:.4e} 0 {pair_sigma:.6e} 0)",
               f"vnoisen vth inn dc 0 trrandom(2 {PRE_STEP:.4e} 0 {pair_sigma:.6e} 0)",
               "xpre inp inn outp outn eq vbn vbc vdda 0 preamp",
-              f"inoisep vdda outp dc 0 trrandom(2 {PRE_STEP:.4e} 0 {load_sigma:.6e} 0)",
-              f"inoisen vdda outn dc 0 trrandom(2 {PRE_STEP:.4e} 0 {load_sigma:.6e} 0)",
+              f"vloadp loadp 0 dc 0 trrandom(2 {PRE_STEP:.4e} 0 {load_sigma:.6e} 0)",
+              f"vloadn loadn 0 dc 0 trrandom(2 {PRE_STEP:.4e} 0 {load_sigma:.6e} 0)",
+              "gloadp vdda outp loadp 0 1", "gloadn vdda outn loadn 0 1",
               "xlat outp outn clk q qb done vdda 0 latch",
               ".save v(outp) v(outn)",
               ".control", "set num_threads=1", "option klu",
@@ -449,23 +417,6 @@ def check_deck(header, pair_density, load_density, cycles=25):
               "set filetype=ascii", "write check.raw v(outp) v(outn)",
               "echo characterisation done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def decision_counts(text, cells):
-    """Ones decided by each cell, and the decisions each made, from a decision deck's log."""
-    match = re.search(r"^decisions_each = (\d+)\s*$", text, re.M)
-    if not match:
-        raise spice.SimulationError("decision count not printed")
-    each = int(match.group(1))
-    ones = np.zeros(cells, dtype=int)
-    for k in range(cells):
-        found = re.findall(rf"^ones_{k} = (\d+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise spice.SimulationError(f"ones of cell {k} not printed once")
-        ones[k] = int(found[0])
-    if each < 1 or np.any(ones > each):
-        raise spice.SimulationError("decision counts out of range")
-    return ones, each
 
 
 def deck_decisions(text, workdir, period=40e-9, read_after=38e-9):
@@ -550,9 +501,9 @@ def check_spectrum(workdir, sources):
 
 
 def decision_noise(workdir, root):
-    """The comparator's decision noise referred to TOP: the latch's input noise from its own
-    run, then preamplifier and latch in the analog top's timing, each as an S-curve, with
-    the flicker part of .noise after the two conversions' cancellation added."""
+    """The comparator's decision noise referred to TOP: preamplifier and latch in the analog
+    top's timing with their thermal noise as seeded sources, read as an S-curve, and the
+    flicker part of .noise after the two conversions' cancellation added."""
     started = spice.cpu_seconds()
     header = spice.nominal_header(workdir)
     text = spice.run(sources_deck(header), "sources", workdir)
@@ -571,21 +522,15 @@ def decision_noise(workdir, root):
                                     f"{CHECK_BAND[1] / 1e6:.0f} MHz")
 
     text = spice.run(latch_deck(header, root, output_cm, 1e-3), "latch_time", workdir)
-    decide = decision_times(text)
-    interval = decide / LATCH_DRAWS
-    # first guess of the latch's sigma, integrating for a third of the decision time
-    latch_step = 1.25 * np.sqrt(3 * sources["latch_density"] / decide)
-    text = spice.run(latch_deck(header, root, output_cm, latch_step,
-                                (sources["latch_density"], interval, LATCH_WINDOW * decide)),
-                     "latch_noise", workdir)
-    ones, each = decision_counts(text, LATCH_LEVELS.size)
-    _, latch_sigma = fit_s_curve(LATCH_LEVELS * latch_step, ones, each)
-
-    # the preamplifier's gain at the latch's edge is between 3 and 9
-    predicted = np.hypot(sources["thermal_input"], latch_sigma / 5)
+    edge, decide = decision_times(text)
+    # the latch integrates for about a third of its time to decide, and the preamplifier's
+    # gain at the latch's edge is between 3 and 9
+    latch_guess = np.sqrt(3 * sources["latch_density"] / decide)
+    predicted = np.hypot(sources["thermal_input"], latch_guess / 5)
     input_step = 1.25 * predicted
     params = {"pair_density": sources["pair_density"], "load_density": sources["load_density"],
-              "latch_sigma": latch_sigma, "input_step": input_step}
+              "latch_density": sources["latch_density"], "latch_edge": edge,
+              "latch_decide": decide, "input_step": input_step}
     text = spice.run(plain_deck(root, DECISION_DECK, header, params), "decision", workdir)
     ones, each = deck_decisions(text, workdir)
     mean, sigma = fit_s_curve(DECISION_LEVELS * input_step, ones, each)
@@ -594,7 +539,8 @@ def decision_noise(workdir, root):
         "decision_mean": mean,
         "decisions": int(each * DECISION_LEVELS.size),
         "input_step": input_step,
-        "latch_sigma": latch_sigma,
+        "latch_density": sources["latch_density"],
+        "latch_edge": edge,
         "latch_decide": decide,
         "flicker_cds": sources["flicker_cds"],
         "flicker_total": sources["flicker_total"],
@@ -610,7 +556,7 @@ def plate_delay(root="."):
     """When a plate starts to move after the falling CLK edge at the sign-off corner: the
     routed logic's clock-to-output delay, chosen by the supply as spice/sar_logic.sp does,
     and 0.5 ns of the switch driver (an estimate)."""
-    text = open(os.path.join(root, "spice", "logic_delay.sp")).read()
+    text = read_text(os.path.join(root, "spice", "logic_delay.sp"))
     delays = {}
     for key in ("ss", "tt", "ff"):
         match = re.search(rf"\blogic_delay_{key}=([0-9.eE+-]+)", text)

@@ -119,7 +119,7 @@ def main():
     os.makedirs(model_dir, exist_ok=True)
     started = time.time()
     try:
-        figures = characterise.characterise(model_dir)
+        figures = characterise.characterise(model_dir, decision_noise_deck=True)
         mismatch = figures["columns"] > 1
         # without mismatch every column is the same draw, so fewer columns tell the same
         columns = np.arange(COLUMNS if mismatch else 16)
@@ -143,7 +143,13 @@ def main():
     print(f"model: TOP {figures['c_top_ff']:.1f} fF at 1.2 V, array {figures['c_dac_ff']:.1f} fF")
     print(f"model: comparator noise {figures['cmp_noise_uv']:.1f} uV from .noise, "
           f"{figures['cmp_noise_cds_uv']:.1f} uV a decision after the two conversions' "
-          f"cancellation of slow noise (an estimate)")
+          f"cancellation of slow noise (an estimate), not used")
+    decision = figures["decision"]
+    print(f"model: decision noise {decision['decision_sigma'] * 1e6:.1f} uV from an S-curve of "
+          f"{decision['decisions']} decisions (thermal noise of preamplifier and latch, seeded "
+          f"transient, source check {decision['check_ratio']:.3f}), flicker "
+          f"{decision['flicker_cds'] * 1e6:.1f} uV after the two conversions' cancellation "
+          f"(an estimate), {decision['noise'] * 1e6:.1f} uV a decision in the model")
     print(f"model: preamplifier offset mean {figures['offset_mean_mv']:.2f} mV, sigma "
           f"{figures['offset_sigma_mv']:.2f} mV over {figures['offset_instances']} instances; "
           f"the latch's own offset is left out")
@@ -163,6 +169,7 @@ def main():
     print(f"lin_yield_pct = {column_yield.yield_pct:.2f}")
     print(f"missing_code_columns = {column_yield.missing_code_columns}")
     print(f"sndr_db = {sndr_db:.2f}")
+    print(f"cmp_decision_noise_uv = {decision['noise'] * 1e6:.1f}")
     return 0
 
 

@@ -38,7 +38,8 @@ def nominal_header(workdir):
     header = os.environ.get("SIGNOFF_HEADER")
     if not header or not os.path.isfile(header):
         raise SimulationError("SIGNOFF_HEADER must be set to a file")
-    text = open(header).read()
+    with open(header) as handle:
+        text = handle.read()
     pattern = re.compile(r"^\.param MC_MM_SWITCH=[01]\s*$", re.M)
     if len(pattern.findall(text)) != 1:
         raise SimulationError(f"{header} does not set MC_MM_SWITCH once")

@@ -62,27 +62,6 @@ class SCurveFit(unittest.TestCase):
             characterise.fit_s_curve(np.arange(5), np.array([0, 5, 10, 30, 20]), 20)
 
 
-class DecisionCounts(unittest.TestCase):
-    LOG = "ones_0 = 3\nones_1 = 47\ndecisions_each = 50\n"
-
-    def test_counts_are_read_per_cell(self):
-        ones, each = characterise.decision_counts(self.LOG, 2)
-        self.assertEqual(list(ones), [3, 47])
-        self.assertEqual(each, 50)
-
-    def test_a_missing_cell_fails(self):
-        with self.assertRaises(spice.SimulationError):
-            characterise.decision_counts(self.LOG, 3)
-
-    def test_a_missing_total_fails(self):
-        with self.assertRaises(spice.SimulationError):
-            characterise.decision_counts("ones_0 = 3\nones_1 = 47\n", 2)
-
-    def test_a_count_past_the_total_fails(self):
-        with self.assertRaises(spice.SimulationError):
-            characterise.decision_counts("ones_0 = 51\nones_1 = 47\ndecisions_each = 50\n", 2)
-
-
 class PlainDeck(unittest.TestCase):
     def setUp(self):
         self.root = tempfile.mkdtemp()
