@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it
 by hand and with small numerical models. A second review of the plan added C1 to C3. The
 landed channel was then reviewed block by block and run at the three corners (L1 to L7),
-and the revised plan once more (P1 to P6). Each table keeps the faults that could be
+and the revised plan once more (P1 to P6). The work after the model was reviewed in turn
+(T1 to T6, with E3 and E4 of the plan that followed). Each table keeps the faults that could be
 shown, the fix taken and the run that covers it. Unless a row names another run, its
 figures come from one whole sign-off run of this tree (``make test``, which runs signoff
 on signoff/daylight_sar.toml and signoff/cdac.toml), with the channel benches on the
@@ -368,7 +369,7 @@ Review after the model
 The landed work was run on a clean clone and read block by block, with the channel at
 ss_cold written out and a profile of the channel at tt (T1 to T6). The plan for the
 reset and the CPU budget was then reviewed once more (E3 and E4; E1, E2 and E5 concern
-the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
+the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
 ``time .ci/run`` on a clean clone of that commit with an empty HOME, on 8 cores.
 
 .. list-table::
@@ -392,8 +393,10 @@ the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
        (the first row after reset, a reset level below VTH, 0.75 V below 1.4 V) and
        agreement three. Every run still reads and checks its codes, and no setting was
        relaxed.
-     - Run ab00ad4: 97.9 CPU-minutes (user 96.4, system 1.4), 15.3 minutes of wall time,
-       no bench run over 20 minutes (doc/runs/cpu.txt). refsw_break_before_make reads
+     - Run 9e38ddd: 138.9 CPU-minutes (user 137.2, system 1.7), 30.4 minutes of wall
+       time while a 12-minute datasheet run shared the machine, and no bench run over 20
+       minutes (doc/runs/cpu.txt). A run of ab00ad4, before the model took the decision
+       noise, took 97.9 CPU-minutes and 15.3 minutes. refsw_break_before_make reads
        0.319 ns at ff_hot, refsw_vcm_return 12.82 ns at ss_cold, and refsw_settling
        16.86 ns at ss_cold, open as before. ``make convergence`` gives equal codes in
        every row at every corner (doc/runs/convergence.txt).
@@ -402,19 +405,25 @@ the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
      - At ss_cold the preamplifier gives the latch 2.9 times TOP's step at its clock
        edge, not 9.4, so the latch's own noise reaches TOP divided by about 3. The
        model's 70.9 uV a decision is the preamplifier's .noise alone.
-     - A transient of preamplifier and latch in the analog top's timing with seeded
-       noise sources sized from .noise, fitted as an S-curve (benches/comparator_decision.sp
-       and the characterisation's decision_noise).
-     - Open, in signoff/pending as comparator_decision_noise, with two recorded attempts
-       (failure notes decision_noise_latch_ss_cold, decision_noise_breakpoints and
-       decision_noise_flicker_band). The model still takes the preamplifier's .noise,
-       and sndr reads 57.65, 57.61 and 57.48 dB (run ab00ad4), without the latch's share.
+     - One comparator of the analog top decides 200 times at each of five inputs, with
+       the thermal noise of the preamplifier and of the latch's input pair as seeded
+       sources sized from .noise, and an S-curve is fitted (benches/comparator_decision.sp,
+       doc/model.rst). The preamplifier's flicker after the two conversions' cancellation
+       is added as an estimate. The model takes the figure in both conversions. It took
+       three attempts (failure notes decision_noise_latch_ss_cold,
+       decision_noise_breakpoints, decision_noise_current_source and
+       decision_noise_flicker_band).
+     - Row comparator_decision_noise, run 9e38ddd: 108.2, 120.4 and 121.7 uV at tt,
+       ss_cold and ff_hot against 140 (S-curve 98.3, 112.1 and 112.1 uV before the
+       flicker part). sndr reads 57.23, 56.87 and 56.76 dB, against 57.65, 57.61 and
+       57.48 dB with the preamplifier's .noise alone in run ab00ad4. The
+       options toward 100 uV are below the table.
    * - T3
      - minor
      - comparator_memory and comparator_recovery read exactly their 400 uV limit, the
        smallest input tried.
      - The inputs halve down to 0.05 mV after 10 mV and after 350 mV.
-     - Run ab00ad4: comparator_memory 50 uV at every corner, comparator_recovery 100 uV
+     - Run 9e38ddd: comparator_memory 50 uV at every corner, comparator_recovery 100 uV
        at ss_cold and 50 uV at tt and ff_hot.
    * - T4
      - minor
@@ -423,7 +432,7 @@ the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
      - SAMPLE is low while RST_N is low, and a count of rising CLK edges releases the
        sampler at the second and takes ROW_START from the fourth (failure note
        reset_boost_uncharged). The channel benches keep CLK running through reset.
-     - channel35 ``first_row_error_lsb`` (row first_row_after_reset), run ab00ad4: 512,
+     - channel35 ``first_row_error_lsb`` (row first_row_after_reset), run 9e38ddd: 512,
        510 and 514 at tt, ss_cold and ff_hot, 0.5, -1.5 and 2.5 LSB from ideal. The
        reset test expects SAMPLE low in reset.
    * - T5
@@ -431,7 +440,7 @@ the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
      - agreement at dV 0 read code 0 on both sides, where a negative difference clips
        unseen.
      - dV 8 LSB in its place, with 0.4 and 0.75 V, VRST 1.4 V.
-     - Run ab00ad4: transistors 8, 512, 961 against model 7, 512, 960 at tt; 8, 511, 958
+     - Run 9e38ddd: transistors 8, 512, 961 against model 7, 512, 960 at tt; 8, 511, 958
        against the same at ss_cold; 8, 514, 964 against 7, 513, 963 at ff_hot. The
        locked row's description still names dV 0.
    * - T6
@@ -444,9 +453,9 @@ the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
      - Compact switches alone leave about 140 to 167 CPU-minutes, and a ten-row channel
        run about 26.
      - As T1, with a CPU table a bench run made from the run.
-     - Run ab00ad4: a channel run takes 9.3 to 9.6 minutes (ngspice's own run time,
-       eight runs at once), channel35 2.9 to 3.3, channel_mismatch 3.5 to 4.1, agreement
-       3.9 to 4.4 and a model run 1.1 to 3.3 CPU-minutes.
+     - Run 9e38ddd: a channel run takes 12.6 to 13.3 minutes (ngspice's own run time,
+       with more runs than cores at once), channel35 2.6 to 3.0, channel_mismatch 3.1 to
+       3.8, agreement 3.8 to 4.2 and a model run 6.3 to 8.5 CPU-minutes.
    * - E4
      - serious
      - The benches held RST_N low for 5.2 ns before CLK's first edge, with ROW_START
@@ -457,6 +466,17 @@ the eleventh decision of the stretch row). Figures named "run ab00ad4" come from
      - logic and reset benches (failures 0 of 602 conversions, reset_value_errors 0,
        unknown_outputs 0), the RTL testbench, and channel35's first row at every corner.
 
+The latch's share of the decision noise, taken as the S-curve's thermal part less the
+preamplifier's own (55.7, 47.5 and 66.7 uV at tt, ss_cold and ff_hot in development runs
+of the characterisation), is about 81 uV at tt, 102 uV at ss_cold and 90 uV at ff_hot.
+For the 100 uV that the 59 dB stretch row needs, by hand from these figures: twice the
+preamplifier's gain at the latch's edge would halve that share and give about 82 uV at
+ss_cold with the flicker part; an input pair of twice the width in the latch would lower
+it by about the square root of two, about 97 uV at ss_cold, for more kickback onto the
+preamplifier and more clock load; an equaliser released earlier, once the plate has
+settled, raises the gain at the edge toward the preamplifier's 9.4, which the review's
+channel run at ss_cold found at about 2.9. None of them is built.
+
 Item 6 of that review, figures without a named run, is mended in signoff/pending and in
 the README, whose table ``make results`` writes from the clean-clone run.
 
@@ -466,11 +486,11 @@ Mismatch
 The channel_mismatch bench runs the whole channel at tt with three fixed-seed mismatch
 samples in CI (rows dark_level_mismatch and function_mismatch): dark at 1.1 V and 8 LSB
 below 1.4 V for the dark level, 0.75 V below 1.4 V and 0.1 V below 1.1 V for the
-transfer. In run ab00ad4 it reads codes 0, 8, 960, 128 in the first sample and 0, 7,
+transfer. In run 9e38ddd it reads codes 0, 8, 960, 128 in the first sample and 0, 7,
 960, 128 in the other two, so dark_level is 0.5 and -0.5 LSB and function 0.5 LSB in
 each sample. The comparator_offset bench draws 24
 preamplifiers and 12 latches a sample in one deck, two samples at tt for the offset rows
-and at each corner for the loop gain. In run ab00ad4 the offset, the preamplifier's plus
+and at each corner for the loop gain. In run 9e38ddd the offset, the preamplifier's plus
 the latch's over the preamplifier's gain, reads 35.4 and 26.4 mV for the mean plus six
 sigma against the 40 mV margin below VTH (the 60 mV above is wider), and at most 12.2 mV
 for one instance. The loop gain of the cross-coupled loads stays at 0.77 or less, so the
