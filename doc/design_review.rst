@@ -369,7 +369,7 @@ Review after the model
 The landed work was run on a clean clone and read block by block, with the channel at
 ss_cold written out and a profile of the channel at tt (T1 to T6). The plan for the
 reset and the CPU budget was then reviewed once more (E3 and E4; E1, E2 and E5 concern
-the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
+the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
 ``time .ci/run`` on a clean clone of that commit with an empty HOME, on 8 cores.
 
 .. list-table::
@@ -393,10 +393,9 @@ the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
        (the first row after reset, a reset level below VTH, 0.75 V below 1.4 V) and
        agreement three. Every run still reads and checks its codes, and no setting was
        relaxed.
-     - Run 9e38ddd: 138.9 CPU-minutes (user 137.2, system 1.7), 30.4 minutes of wall
-       time while a 12-minute datasheet run shared the machine, and no bench run over 20
-       minutes (doc/runs/cpu.txt). A run of ab00ad4, before the model took the decision
-       noise, took 97.9 CPU-minutes and 15.3 minutes. refsw_break_before_make reads
+     - Run 3b787ff: 116.5 CPU-minutes (user 115.0, system 1.5), 24.8 minutes of wall
+       time, and no bench run over 20 minutes (doc/runs/cpu.txt). A run of ab00ad4,
+       before the model took the decision noise, took 97.9 CPU-minutes and 15.3 minutes. refsw_break_before_make reads
        0.319 ns at ff_hot, refsw_vcm_return 12.82 ns at ss_cold, and refsw_settling
        16.86 ns at ss_cold, open as before. ``make convergence`` gives equal codes in
        every row at every corner (doc/runs/convergence.txt).
@@ -413,7 +412,7 @@ the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
        three attempts (failure notes decision_noise_latch_ss_cold,
        decision_noise_breakpoints, decision_noise_current_source and
        decision_noise_flicker_band).
-     - Row comparator_decision_noise, run 9e38ddd: 108.2, 120.4 and 121.7 uV at tt,
+     - Row comparator_decision_noise, run 3b787ff: 108.2, 120.4 and 121.7 uV at tt,
        ss_cold and ff_hot against 140 (S-curve 98.3, 112.1 and 112.1 uV before the
        flicker part). sndr reads 57.23, 56.87 and 56.76 dB, against 57.65, 57.61 and
        57.48 dB with the preamplifier's .noise alone in run ab00ad4. The
@@ -423,7 +422,7 @@ the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
      - comparator_memory and comparator_recovery read exactly their 400 uV limit, the
        smallest input tried.
      - The inputs halve down to 0.05 mV after 10 mV and after 350 mV.
-     - Run 9e38ddd: comparator_memory 50 uV at every corner, comparator_recovery 100 uV
+     - Run 3b787ff: comparator_memory 50 uV at every corner, comparator_recovery 100 uV
        at ss_cold and 50 uV at tt and ff_hot.
    * - T4
      - minor
@@ -432,7 +431,7 @@ the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
      - SAMPLE is low while RST_N is low, and a count of rising CLK edges releases the
        sampler at the second and takes ROW_START from the fourth (failure note
        reset_boost_uncharged). The channel benches keep CLK running through reset.
-     - channel35 ``first_row_error_lsb`` (row first_row_after_reset), run 9e38ddd: 512,
+     - channel35 ``first_row_error_lsb`` (row first_row_after_reset), run 3b787ff: 512,
        510 and 514 at tt, ss_cold and ff_hot, 0.5, -1.5 and 2.5 LSB from ideal. The
        reset test expects SAMPLE low in reset.
    * - T5
@@ -440,7 +439,7 @@ the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
      - agreement at dV 0 read code 0 on both sides, where a negative difference clips
        unseen.
      - dV 8 LSB in its place, with 0.4 and 0.75 V, VRST 1.4 V.
-     - Run 9e38ddd: transistors 8, 512, 961 against model 7, 512, 960 at tt; 8, 511, 958
+     - Run 3b787ff: transistors 8, 512, 961 against model 7, 512, 960 at tt; 8, 511, 958
        against the same at ss_cold; 8, 514, 964 against 7, 513, 963 at ff_hot. The
        locked row's description still names dV 0.
    * - T6
@@ -453,9 +452,9 @@ the eleventh decision of the stretch row). Figures named "run 9e38ddd" come from
      - Compact switches alone leave about 140 to 167 CPU-minutes, and a ten-row channel
        run about 26.
      - As T1, with a CPU table a bench run made from the run.
-     - Run 9e38ddd: a channel run takes 12.6 to 13.3 minutes (ngspice's own run time,
-       with more runs than cores at once), channel35 2.6 to 3.0, channel_mismatch 3.1 to
-       3.8, agreement 3.8 to 4.2 and a model run 6.3 to 8.5 CPU-minutes.
+     - Run 3b787ff: a channel run takes 5.8 to 6.5 minutes (ngspice's own run time),
+       channel35 2.0 to 2.3, channel_mismatch 3.1 to 3.3, agreement 2.8 to 2.9 and a model
+       run 5.1 to 6.9 CPU-minutes.
    * - E4
      - serious
      - The benches held RST_N low for 5.2 ns before CLK's first edge, with ROW_START
@@ -486,11 +485,11 @@ Mismatch
 The channel_mismatch bench runs the whole channel at tt with three fixed-seed mismatch
 samples in CI (rows dark_level_mismatch and function_mismatch): dark at 1.1 V and 8 LSB
 below 1.4 V for the dark level, 0.75 V below 1.4 V and 0.1 V below 1.1 V for the
-transfer. In run 9e38ddd it reads codes 0, 8, 960, 128 in the first sample and 0, 7,
+transfer. In run 3b787ff it reads codes 0, 8, 960, 128 in the first sample and 0, 7,
 960, 128 in the other two, so dark_level is 0.5 and -0.5 LSB and function 0.5 LSB in
 each sample. The comparator_offset bench draws 24
 preamplifiers and 12 latches a sample in one deck, two samples at tt for the offset rows
-and at each corner for the loop gain. In run 9e38ddd the offset, the preamplifier's plus
+and at each corner for the loop gain. In run 3b787ff the offset, the preamplifier's plus
 the latch's over the preamplifier's gain, reads 35.4 and 26.4 mV for the mean plus six
 sigma against the 40 mV margin below VTH (the 60 mV above is wider), and at most 12.2 mV
 for one instance. The loop gain of the cross-coupled loads stays at 0.77 or less, so the
