@@ -24,6 +24,10 @@ rb2 s2 b2 10
 rb1 s1 b1 10
 rb0 s0 b0 10
 
+* half unit's plate, at vcm but for its own step
+vbh sh 0 dc 0 ac 0
+rbh sh bh 10
+
 * trim far plates: 10 ohm to ground when selected, floating otherwise
 rt3 t3 0 1e12
 rt2 t2 0 1e12
@@ -34,12 +38,13 @@ rt0 t0 0 1e12
 rtop top 0 1e12
 rtopl topl 0 1e12
 
-xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 t3 t2 t1 t0 0 cdac
+xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bh t3 t2 t1 t0 0 cdac
 
 .control
 set num_threads=1
 let full = vector(16)
 let step = vector(16)
+let half = vector(16)
 let code = 0
 while code < 16
 
@@ -88,6 +93,18 @@ while code < 16
   alter @vb0[acphase] = 180
   ac lin 1 1meg 1meg
   let step[code] = real(v(top))
+
+  * the half unit alone
+  alter @vb5[acmag] = 0
+  alter @vb4[acmag] = 0
+  alter @vb3[acmag] = 0
+  alter @vb2[acmag] = 0
+  alter @vb1[acmag] = 0
+  alter @vb0[acmag] = 0
+  alter @vbh[acmag] = 1
+  ac lin 1 1meg 1meg
+  let half[code] = real(v(top))
+  alter @vbh[acmag] = 0
   let code = code + 1
 end
 let carry = step/(full/1023) - 1
@@ -109,6 +126,7 @@ end
 let first = carry[0]
 let last = carry[15]
 let trim_step = (last - first)/15
+let half_unit = half[best]/(full[best]/1023)
 
 echo "carry_best_code = $&best"
 echo "carry_residue_lsb = $&residue"
@@ -116,6 +134,7 @@ echo "carry_codes_spare = $&spare"
 echo "carry_code0_lsb = $&first"
 echo "carry_code15_lsb = $&last"
 echo "trim_step_lsb = $&trim_step"
+echo "half_unit_lsb = $&half_unit"
 
 * run time for the CPU table in doc/runs
 rusage totalcputime

@@ -48,21 +48,35 @@ let lsb = 0.78125e-3
 * and any row that keeps it, or reads a logic level between the rails, voids the run.
 let run_ok = 1
 
-* conversion gain from the first MSB step, c1 of row 0
+* conversion gain from bit 8's step in c1 of row 0, an eighth of the array's swing
 let t_before = t_first + 59e-9
 let t_after = t_first + 78e-9
 meas tran top_before find v(xdut.top) at=$&t_before
 meas tran top_after find v(xdut.top) at=$&t_after
-meas tran msb_before find v(xdut.b9) at=$&t_before
-meas tran msb_after find v(xdut.b9) at=$&t_after
-let msb_step = msb_after - msb_before
-if abs(msb_step) < 0.2
-  echo "channel: the MSB plate did not move in c1 of the first row"
+meas tran b8_before find v(xdut.b8) at=$&t_before
+meas tran b8_after find v(xdut.b8) at=$&t_after
+let b8_step = b8_after - b8_before
+if abs(b8_step) < 0.2
+  echo "channel: bit 8's plate did not move in c1 of the first row"
   let run_ok = 0
-  let msb_step = 1
+  let b8_step = 1
 end
-let alpha_meas = 2 * (top_after - top_before) / msb_step
+let alpha_meas = 4 * (top_after - top_before) / b8_step
 echo "alpha = $&alpha_meas"
+
+* conversion 1's MSB plate leaves VCM after the sampler has opened, row 1
+let t_row1 = t_first + 1e-6
+let vcm_level = v(vcm)[0]
+let vmsb = vcm_level - 0.01
+let t_open = -1
+let t_msb = -1
+meas tran t_open when v(xdut.sample)=$&vh fall=1 from=$&t_row1
+meas tran t_msb when v(xdut.b9)=$&vmsb fall=1 from=$&t_row1
+if t_open < 0 or t_msb < 0
+  echo "channel: no sampler edge or MSB step in row 1"
+  let run_ok = 0
+end
+let msb_after_open = (t_msb - t_open) * 1e9
 
 * each row's code, input and internal levels
 let code = 0 * vector(10)
@@ -210,6 +224,7 @@ if run_ok = 1
   echo "vsig_settle_lsb = $&vsig_settle"
   echo "gain_e2e = $&gain_e2e"
   echo "conv1_top_lsb = $&conv1_worst"
+  echo "msb_after_open_ns = $&msb_after_open"
   echo "topl_min_v = $&topl_low"
   echo "topl_max_v = $&topl_high"
 else

@@ -75,7 +75,7 @@ xdut vdda 0 vddd 0 vin vrp vcm vrn vth ibias clk rst_n row_start trim3 trim2 tri
 * pin loads
 cvalid valid 0 20f
 
-.save v(vdda_src) v(vin) v(xdut.top) v(xdut.topl) v(xdut.b9) v(valid) v(row_start) v(clk) i(vdda)
+.save v(vdda_src) v(vin) v(vcm) v(xdut.top) v(xdut.topl) v(xdut.b9) v(xdut.b8) v(xdut.sample) v(valid) v(row_start) v(clk) i(vdda)
 + v(dcds9) v(dcds8) v(dcds7) v(dcds6) v(dcds5) v(dcds4) v(dcds3) v(dcds2) v(dcds1) v(dcds0)
 + v(target) v(vddd) v(vth)
 

@@ -24,7 +24,7 @@ ib vdda ibias 5u
 * top plate, stepped through 1 kohm at the falling edges
 vtop topsrc 0 pwl(0 {vth} 1n {vth} 2n {vth-0.010} 42n {vth-0.010} 42.5n {vth+overdrive}) ac 1
 rtop topsrc top 1k
-xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
+xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
 rtopl topl vcm 10meg
 
 * clock, 25 MHz with 150 ps edges, buffered

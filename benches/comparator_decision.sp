@@ -65,7 +65,7 @@ vtop topsrc 0 pwl(0 {vth+2*input_step}
 + 80.5n {vth-input_step} 80.8n {vth} 120.5n {vth} 120.8n {vth+input_step}
 + 160.5n {vth+input_step} 160.8n {vth+2*input_step} 200.5n {vth+2*input_step}) r=0.5n
 rtop topsrc top 1k
-xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
+xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
 rtopl topl vcm 10meg
 vnoisep top inp dc 0 trrandom(2 {pre_step} 0 {pre_sigma} 0)
 vnoisen ref inn dc 0 trrandom(2 {pre_step} 0 {pre_sigma} 0)

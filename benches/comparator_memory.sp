@@ -50,7 +50,7 @@ vtop topsrc 0 pwl(0 {vth+10m}
 + {1960e-9+td} {vth+350m} {1960e-9+td+0.3e-9} {vth-0.05m} {2000e-9+td} {vth-0.05m} {2000e-9+td+0.3e-9} {vth-350m}
 + {2040e-9+td} {vth-350m} {2040e-9+td+0.3e-9} {vth+0.05m})
 rtop topsrc top 1k
-xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
+xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
 rtopl topl vcm 10meg
 
 * clock rising at 20 ns and every 40 ns, buffered as in the analog top

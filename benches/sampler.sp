@@ -32,7 +32,7 @@ vsample sample_src 0 pwl(0 0 40n 0 40.1n {vdd} 120n {vdd} 120.1n 0
 rsample sample_src sample 100
 
 xsampler vin vcm top topl sample vdda 0 sampler
-xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm t3 t2 t1 t0 0 cdac
+xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm t3 t2 t1 t0 0 cdac
 * trim code 8
 xtrim vdda 0 0 0 t3 t2 t1 t0 sample vcm vdda 0 trimsw
 * preamplifier input

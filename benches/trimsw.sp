@@ -24,7 +24,7 @@ rlsb lsb_in lsb 50
 xht top sample vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhl topl sample vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xdac top topl vcm vcm vcm vcm vcm lsb lsb lsb lsb lsb t3 t2 t1 t0 0 cdac
+xdac top topl vcm vcm vcm vcm vcm lsb lsb lsb lsb lsb vcm t3 t2 t1 t0 0 cdac
 xtrim 0 0 0 0 t3 t2 t1 t0 sample vcm vdda 0 trimsw
 
 .ic v(t3)=0 v(t2)=0 v(t1)=0 v(t0)=0

@@ -21,6 +21,8 @@ return of the reversed plates to vcm, settling of the floating top plate
 .param d2={floor(code/4)-2*floor(code/8)}
 .param d1={floor(code/2)-2*floor(code/4)}
 .param d0={code-2*floor(code/2)}
+* the half unit's decision, reversed with the others
+.param dh=1
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -65,6 +67,8 @@ vup1 up1_src 0 pwl(0 {d1*vdd} {tret} {d1*vdd} {tret+0.1n} 0)
 vdn1 dn1_src 0 pwl(0 {(1-d1)*vdd} {tret} {(1-d1)*vdd} {tret+0.1n} 0)
 vup0 up0_src 0 pwl(0 {d0*vdd} {tret} {d0*vdd} {tret+0.1n} 0)
 vdn0 dn0_src 0 pwl(0 {(1-d0)*vdd} {tret} {(1-d0)*vdd} {tret+0.1n} 0)
+vuph uph_src 0 pwl(0 {dh*vdd} {tret} {dh*vdd} {tret+0.1n} 0)
+vdnh dnh_src 0 pwl(0 {(1-dh)*vdd} {tret} {(1-dh)*vdd} {tret+0.1n} 0)
 rup9 up9_src up9 100
 rdn9 dn9_src dn9 100
 rup8 up8_src up8 100
@@ -85,10 +89,12 @@ rup1 up1_src up1 100
 rdn1 dn1_src dn1 100
 rup0 up0_src up0 100
 rdn0 dn0_src dn0 100
+ruph uph_src uph 100
+rdnh dnh_src dnh 100
 
 * array at trim code 8, switches as in the analog top
 vtrim3 trim3 0 {vdd}
-xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 t3 t2 t1 t0 0 cdac
+xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bh t3 t2 t1 t0 0 cdac
 xtrim trim3 0 0 0 t3 t2 t1 t0 pre vcm vdda 0 trimsw
 xsw9 up9 dn9 b9 vrefp vcm vrefn vdda 0 refsw
 xsw8 up8 dn8 b8 vrefp vcm vrefn vdda 0 refsw_mid
@@ -100,6 +106,7 @@ xsw3 up3 dn3 b3 vrefp vcm vrefn vdda 0 refsw_mid
 xsw2 up2 dn2 b2 vrefp vcm vrefn vdda 0 refsw_mid
 xsw1 up1 dn1 b1 vrefp vcm vrefn vdda 0 refsw_small
 xsw0 up0 dn0 b0 vrefp vcm vrefn vdda 0 refsw_small
+xswh uph dnh bh vrefp vcm vrefn vdda 0 refsw_small
 
 * preamplifier input
 cpre top 0 10f

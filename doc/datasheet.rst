@@ -8,7 +8,9 @@ capacitor DAC and delivers DCDS, the code of VRST minus VSIG. Pixel reset noise 
 comparator offset are cancelled inside the DAC by reference-reversal CDS. After the
 reset conversion every plate but the MSB's is set to the reference opposite its
 decision while VSIG is sampled. The plates then return to VCM, and a second conversion
-of the top plate, complemented, gives the difference.
+of the top plate, complemented, gives the difference. The reset conversion ends on a
+half-unit plate, so the part of its residue that is carried into the result spans half
+an LSB.
 
 Block diagram
 -------------
@@ -18,7 +20,7 @@ Block diagram
                  VREFP VCM VREFN                    TRIM[3:0]
                         |                               |
              +----------+-----------+           +-------+-------+
-             |  refsw x10 (B9..B0)  |<-UP,DN-+  |    trimsw     |
+             | refsw x11 (B9..B0,BH)|<-UP,DN-+  |    trimsw     |
              +----------+-----------+        |  +-------+-------+
                         |                    |          |
  VIN --[sampler]-- TOP =[cdac 5+5 split, bridge, trim bank]= TOPL --[sampler]-- VCM
@@ -38,10 +40,11 @@ Block diagram
      - Transmission gate from VIN to TOP with a MIM-boosted NMOS gate, and a gate from
        VCM to TOPL, both closed while SAMPLE is high
    * - cdac
-     - 5+5 split array of 4.1 um cap_mim_m3_1 units with a bridge and a 4-bit binary
-       trim bank on TOPL, drawn in common centroid, 20.0 x 153.0 um
+     - 5+5 split array of 4.1 um cap_mim_m3_1 units with a bridge, a half unit and a
+       4-bit binary trim bank on TOPL, drawn in common centroid, 20.0 x 153.0 um
    * - refsw
-     - Three-level bottom-plate switches with break-before-make, in three sizes
+     - Three-level bottom-plate switches with break-before-make, in three sizes, the
+       smallest also for the half unit
    * - trimsw
      - Static switches that ground the far plates of the selected trim units
    * - topswitch
@@ -136,7 +139,10 @@ Operating conditions
        mismatched columns at tt.
 
 The transfer is dV = (DCDS + 1/2) LSB with LSB = 0.78125 mV. DCDS is 0 at or below
-dV = 0 and 1023 at or beyond full scale, and a reset level below VTH reads 1023.
+dV = 0 and 1023 at or beyond full scale. The reset level must sit above VTH, so conversion
+1 takes its MSB as 1 and starts with the MSB plate at VREFN. A reset level below VTH, or
+less than half an LSB above it, leaves every other decision of conversion 1 at 0, and
+reads 1023.
 
 Input requirements
 ------------------
@@ -198,13 +204,17 @@ Timing
    * - c0, rising edge
      - ROW_START sampled high; the row starts
    * - c0, falling edge
-     - The sampler opens on VRST; the preamplifier joins TOP 2 ns later
-   * - c1 to c10
-     - Conversion 1, one decision a rising edge, the plate moves at the falling edge; the
-       preamplifier is equalised from the latch's decision to about 10 ns after the
-       falling edge
+     - The sampler opens on VRST. The preamplifier joins TOP and the MSB plate goes to
+       VREFN about 2 ns later
+   * - c1 to c9
+     - Conversion 1, bits 8 to 0, one decision a rising edge, the plate moves at the
+       falling edge; the preamplifier is equalised from the latch's decision to about
+       10 ns after the falling edge
+   * - c10
+     - Conversion 1's half-unit decision
    * - c10, falling edge
-     - Plates reversed, sampler closed onto VIN, preamplifier held at VTH, eq asserted
+     - Plates reversed (the half unit too, the MSB plate kept at VREFN), sampler closed
+       onto VIN, preamplifier held at VTH, eq asserted
    * - c12, falling edge
      - The sampler opens on VSIG (80 ns window)
    * - c13

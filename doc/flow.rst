@@ -13,10 +13,12 @@ Floorplan and constraints
 -------------------------
 
 The block is 20.24 um wide, the width of the column, and 288.32 um tall, with 104 rows
-of 40 sites. The plate controls (up, dn) leave at the top edge towards the switches,
-sample, eq and cmp at the upper sides near the array, clk halfway up the left side, and
-rst_n, row_start, dcds and valid at the bottom. The platform's met4 straps don't fit the
-column, so flow/pdn.tcl places them at a 13.8 um pitch.
+of 40 sites. The plate controls (up, dn and the half unit's uph and dnh) leave at the
+top edge towards the switches, sample, eq and cmp at the upper sides near the array, clk
+halfway up the left side, and rst_n, row_start, dcds and valid at the bottom. The
+platform's met4 straps don't fit the column, so flow/pdn.tcl places them at a 13.8 um
+pitch. Global routing keeps 8 % of each layer in reserve (flow/fastroute.tcl), because
+the platform's 20 % leaves the column's vertical tracks congested.
 
 .. list-table::
    :header-rows: 1
@@ -35,14 +37,15 @@ column, so flow/pdn.tcl places them at a 13.8 um pitch.
    * - Drivers
      - sky130_fd_sc_hd__buf_2 on every input
    * - Flow settings
-     - CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.05 ns,
-       repair after the tree from flow/post_cts.tcl, buf_2 port buffers
+     - CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.15 ns,
+       repair after the tree from flow/post_cts.tcl, buf_2 port buffers, one thread
 
 Results
 -------
 
 The figures below come from the extracted routed layout of the logic, made by
-``flow/harden`` with two threads in 189 s of wall time.
+``flow/harden --update`` in 185 s of wall time (2 min 55 s of user and 13 s of system
+CPU time).
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +53,10 @@ The figures below come from the extracted routed layout of the logic, made by
    * - Figure
      - Value
    * - Cells
-     - 335 (58 flip-flops, 49 repair buffers, 18 clock buffers and inverters), and 53
+     - 373 (64 flip-flops, 54 repair buffers, 17 clock buffers and inverters), and 53
        tap cells
    * - Cell area
-     - 3621 um2 with the taps, 70 % of the core
+     - 3941 um2 with the taps, 76 % of the core
    * - Routing violations
      - 0
 
@@ -65,23 +68,24 @@ The figures below come from the extracted routed layout of the logic, made by
      - Hold slack (ns)
      - CLK to output, worst (ns)
    * - ss_n40C_1v60
-     - 0.032
-     - 0.428
-     - 2.868
+     - 0.077
+     - 0.366
+     - 2.823
    * - tt_025C_1v80
-     - 1.515
-     - 0.292
-     - 1.385
+     - 1.524
+     - 0.245
+     - 1.376
    * - ff_100C_1v95
-     - 1.963
-     - 0.169
-     - 0.937
+     - 1.960
+     - 0.130
+     - 0.940
 
-The worst setup path at slow runs from vcm_return, at the rising edge, through its
-buffer tree into 20 plate outputs. The worst hold check is at fast. The clock-to-output
-delay counts from the CLK pin and includes the clock tree and the late derate. Worst by
-group at ss_n40C_1v60: sample 2.683, eq 2.686, up 2.794, dn 2.868, valid 2.000 and
-dcds 2.151 ns.
+The worst setup path at slow runs from the uph register, at the falling edge, into uph.
+Next come the paths from vcm_return, at the rising edge, through one buffer into the 22
+plate outputs, with 0.103 ns of slack or more. The worst hold check is at fast. The
+clock-to-output delay counts from the CLK pin and includes the clock tree and the late
+derate. Worst by group at ss_n40C_1v60 (up and dn include uph and dnh): sample 2.320,
+eq 2.702, up 2.823, dn 2.753, valid 2.012 and dcds 2.337 ns.
 
 The three worst delays are written to spice/logic_delay.sp for the analog benches. When
 that file exists, ``flow/harden`` compares its fresh delays with it and fails if any

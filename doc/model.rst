@@ -28,20 +28,31 @@ q_open(V). Once the preamplifier input has joined TOP, it is q_hold(V).
        floating node is kept, and the preamplifier's own charge at VTH,
        q_hold(VTH) - q_open(VTH), is added to TOP.
    * - Conversion 1
-     - Each plate is VREFP, VCM or VREFN from its up and dn. After each plate move the node
-       voltages are found by Newton's method so that every floating node keeps its charge.
-       At each rising CLK edge, cmp = TOP + offset + n_cmp + m(last input) > VTH, where
-       the last input is TOP - VTH at the previous edge, or zero while the preamplifier
-       is held at VTH.
+     - The MSB plate goes to VREFN once the charge is kept. Each plate, the half unit's
+       (BH) included, is VREFP, VCM or VREFN from its up and dn. After each plate move the
+       node voltages are found by Newton's method so that every floating node keeps its
+       charge. At each rising CLK edge, cmp = TOP + offset + n_cmp + m(last input) > VTH,
+       where the last input is TOP - VTH at the previous edge, or zero while the
+       preamplifier is held at VTH. Bits 8 to 0 are decided in c1 to c9 and the half
+       unit in c10, each with its own draw of n_cmp.
    * - 2. Reversal and VSIG sample
-     - The logic reverses the plates. TOP samples VSIG as in step 1.
+     - The logic reverses bits 8 to 0 and sets the half unit opposite its decision, and
+       the MSB plate stays at VREFN. TOP samples VSIG as in step 1.
    * - 3. Return to VCM
      - The plates return, so TOP = VTH + (VREF - dV) + the first residue + the offset.
+       The half unit's step leaves a residue of half an LSB's span, centred on zero.
    * - 4. Conversion 2
-     - As conversion 1. DCDS is the logic's complement of D2.
+     - As conversion 1, with the MSB decided and the half unit at VCM. DCDS is the
+       logic's complement of D2.
 
 A row's result is therefore the chord of TOP's charge between VSIG and VRST over the
 array's own weights, as the transistors give it.
+
+The logic requests conversion 1's MSB move in the same edge that opens the sampler, and
+the analog top delays that request's rise by about 2 ns. The model has no time, so its
+MSB switch rises only once the array has kept the sampled charge (the array's held
+output), and falls with the request. The other requests reach their switches directly,
+so that a plate that swaps references at the reversal never shows both high.
 
 Characterisation
 ----------------
@@ -54,7 +65,9 @@ Characterisation
    * - Array capacitances, each column
      - AC currents into every port of the extracted array at 1 kHz, one run for each
        floating node, 256 instances in one deck with their own mismatch draws (one
-       instance without mismatch)
+       instance without mismatch). The eleven plates B9 to B0 and BH are the driven
+       nodes. The decks are written for the port list of the cdac subcircuit, and the
+       characterisation stops if the simulated netlist's list differs
    * - q_open(V), q_hold(V)
      - TOP ramped from 0.25 to 1.65 V over 1.4 us by a source, with the sampler open, eq
        high, the array, trim switches, input switch and preamplifier, once with the input
@@ -126,11 +139,15 @@ Measurements
    * - sndr_db
      - Column 0 at its trim code, 4096 rows, a sine of 2039 cycles (0.498 of the row
        rate) at -0.5 dBFS about dV 0.4 V, VRST drawn uniformly from 1.1 to 1.4 V each
-       row, VSIG = VRST - dV, noise on
-     - 4096 on one column
+       row, VSIG = VRST - dV, noise on. The same rows are run again with noise off and
+       with the comparator's noise off, and the differences split the error into
+       quantisation with the array's nonlinearity, kT/C and the comparator's noise in
+       both conversions. The log gives that split and the decision noise that would
+       reach 59 dB with the rest unchanged
+     - 3 x 4096 on one column
 
 A run with mismatch converts 256 columns, about 4.4 million conversions. At the
 nominal corners every column is the same draw, so 16 columns are run. Under Verilator a
-conversion takes about 40 us on one core. A mismatch sample took 295 to 313 s in all,
-176 s of it converting, with eight runs sharing eight cores (``signoff sim`` at tt, three
-samples); a nominal corner took 94 to 132 s.
+conversion takes about 40 us on one core. A mismatch sample took 396 to 405 s of CPU
+time, and a nominal corner 277 to 316 s, of which the decision-noise deck took 242 s at
+ss_cold (``signoff sim`` of the model bench at each corner, three runs at once).

@@ -13,7 +13,7 @@ export PLACE_DENSITY = 0.80
 export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
-# 20 plate pins on the 20 um top edge: one met2 track apart
+# 22 plate pins on the 20 um top edge: one met2 track apart
 export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks
 
 # The stock port buffer came out as clkdlybuf4s15_1, a delay cell of 0.7 ns into
@@ -26,7 +26,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+# The repair aims 0.15 ns past zero. At 0.05 ns vcm_return's paths into the 22 plate
+# outputs ended 17 ps short at slow, and 0.2 ns took the repair three times as long.
+export SETUP_SLACK_MARGIN = 0.15
 
 # The SDC sets propagated clocks once the tree is built, so the timing repair after
 # the tree runs from our own hook, which reads the SDC again first.

@@ -1,7 +1,7 @@
 # plate controls up into the switches, sampler and comparator on the sides near the
 # array, the clock halfway up beside the tree's root, row controls and the result
 # down to the macro pins
-set_io_pin_constraint -region top:* -pin_names {up[*] dn[*]}
+set_io_pin_constraint -region top:* -pin_names {up[*] dn[*] uph dnh}
 set_io_pin_constraint -region left:230-285 -pin_names {sample eq}
 set_io_pin_constraint -region right:230-285 -pin_names {cmp}
 set_io_pin_constraint -region left:130-160 -pin_names {clk}

@@ -30,8 +30,8 @@ set_input_delay -clock clk -clock_fall -max 3.0 [get_ports {row_start rst_n}]
 set_input_delay -clock clk -clock_fall -min 1.0 [get_ports {row_start rst_n}]
 
 # The plates must move within 3 ns of the edge that decides them, so that the DAC
-# and preamplifier keep their settling time. Outputs are launched from both edges (up
-# and dn also from vcm_return) and have no register behind them, so checking them
+# and preamplifier keep their settling time. Outputs are launched from both edges (the
+# plate controls also from vcm_return) and have no register behind them, so checking them
 # against both edges gives every output 3 ns from its launching edge, and a hold
 # requirement of zero.
 set output_budget 3.0

@@ -29,7 +29,7 @@ puts [format "hold_slack = %.3f" [worst_slack_of min]]
 # Clock-to-output counts from the launching edge at the clk pin, so the tree is
 # included. Fall-launched arrivals are taken back by the half period.
 set period [get_property [get_clocks clk] period]
-set groups {sample sample eq eq up up[*] dn dn[*] valid valid dcds dcds[*]}
+set groups {sample sample eq eq up {up[*] uph} dn {dn[*] dnh} valid valid dcds dcds[*]}
 foreach {name pattern} $groups {
     set worst {}
     foreach {edge edge_time} [list rise 0.0 fall [expr {$period / 2.0}]] {

@@ -18,7 +18,8 @@ GRID = 0.005
 UNIT = 4.1
 TRIM = 1.58
 BRIDGE_EXTRA = 1.1
-TERMINATION = 3.1
+TERMINATION = 1.35
+HALF = 2.74
 
 # capm.3 ring on three sides and a via2 strip on the fourth, since Magic wants via2 0.14 clear
 # of capm
@@ -131,7 +132,7 @@ slots[(1, 11)] = ("TOP", "B5")
 slots[(2, 11)] = ("TOPL", "B0")
 slots[(0, 12)] = ("TOP", "bridge_extra")
 slots[(1, 12)] = ("TOPL", "T0")
-slots[(2, 12)] = ("TOPL", "termination")
+slots[(2, 12)] = ("TOPL", "half")
 
 # bottom-plate tracks under each column
 # A floating trim far plate takes up whatever couples to its track, so the trim tracks are
@@ -139,9 +140,9 @@ slots[(2, 12)] = ("TOPL", "termination")
 tracks = {
     0: ["B9", "B8", "B7", "B6", "B4", "B3", "B1", "TOPL", None, None, "T3"],
     1: ["B9", "B5", "B3", "B2", None, "T2", None, "T1", None, "T0"],
-    2: ["VSSA", "B9", "B8", "B7", "B6", "B4", "B3", "B1", "B0", None, "T3"],
+    2: ["BH", "B9", "B8", "B7", "B6", "B4", "B3", "B1", "B0", None, "T3"],
 }
-bottom_net = {"bridge": "TOPL", "bridge_extra": "TOPL", "termination": "VSSA"}
+bottom_net = {"bridge": "TOPL", "bridge_extra": "TOPL", "half": "BH"}
 
 
 def track_x(column, index):
@@ -173,8 +174,15 @@ for (column, row), (top, name) in slots.items():
         # its bottom plate joins TOPL through a via3 beside the capacitor
         square(VIA3, x + 1.0, y, 0.2)
         square(MET4, x + 1.0, y, 0.4)
-    elif name == "termination":
-        mim(x, y, TERMINATION)
+
+        # The termination uses this TOPL plate as its bottom plate and takes its top plate
+        # down to the VSSA rung, because the half unit holds the slot it had.
+        xt, yt = x - UNIT / 2 + TERMINATION / 2, y - UNIT / 2 + TERMINATION / 2
+        mim(xt, yt, TERMINATION)
+        rung = plate_origin(0, row)[1] - 0.6
+        box(MET4, xt - 0.2, rung, xt + 0.2, yt)
+    elif name == "half":
+        mim(x, y, HALF)
     elif name in trim_units:
         offset = (TRIM + 0.84) / 2
         places = [(-1, 1), (-1, -1), (1, 1), (1, -1)][:trim_units[name]]
@@ -259,8 +267,8 @@ for column, nets in tracks.items():
     for index, net in enumerate(nets):
         if net not in ("TOPL", None):
             ends.setdefault(net, []).append(track_x(column, index))
-ends["VSSA"].append(TIE_X)
-joined = ["B9", "B8", "B7", "B6", "B4", "B3", "B1", "VSSA", None, "T3"]
+ends["VSSA"] = [TIE_X]
+joined = ["B9", "B8", "B7", "B6", "B4", "B3", "B1", None, None, "T3"]
 for index, net in enumerate(joined):
     if net is None:
         continue

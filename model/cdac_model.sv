@@ -7,21 +7,23 @@
 // node voltages that keep it. The sampler gives the levels that TOP and TOPL hold once
 // it has opened and the preamplifier input has joined TOP. TOP then carries device
 // charge that is not linear in its voltage (qdev: sampler, input switch, preamplifier).
+// held rises once the charge of an opening is kept, and falls when SAMPLE rises.
 module cdac_model (
     input  logic       sample,
     input  real        top_drive,
     input  real        topl_drive,
     input  real        vcm,
-    input  real        b9, b8, b7, b6, b5, b4, b3, b2, b1, b0,
+    input  real        b9, b8, b7, b6, b5, b4, b3, b2, b1, b0, bh,
     input  logic [3:0] trim,
     input  int         column,
     output real        top,
-    output real        topl
+    output real        topl,
+    output logic       held
 );
 
     localparam int COLUMNS  = 256;
     localparam int FLOATING = 6;   // TOP, TOPL, T3, T2, T1, T0
-    localparam int DRIVEN   = 11;  // B9 .. B0, ground
+    localparam int DRIVEN   = 12;  // B9 .. B0, BH, ground
     localparam int TABLE    = 512;
 
     real cff [COLUMNS][FLOATING][FLOATING];
@@ -85,7 +87,8 @@ module cdac_model (
     task automatic read_plates();
         u[0] = b9; u[1] = b8; u[2] = b7; u[3] = b6; u[4] = b5;
         u[5] = b4; u[6] = b3; u[7] = b2; u[8] = b1; u[9] = b0;
-        u[10] = 0.0;
+        u[10] = bh;
+        u[11] = 0.0;
     endtask
 
     // sampling: every floating node is driven
@@ -166,12 +169,13 @@ module cdac_model (
                 for (int m = 0; m < FLOATING; m++) cff[c][n][m] = 0.0;
                 for (int d = 0; d < DRIVEN; d++) cfd[c][n][d] = 0.0;
             end
-            // ideal 5+5 split with an exact bridge and no trim
+            // ideal 5+5 split with an exact bridge, the half unit and no trim
             for (int b = 0; b < 5; b++) begin
                 cfd[c][0][b]     = unit * (16 >> b);
                 cfd[c][1][b + 5] = unit * (16 >> b);
             end
-            cfd[c][1][10] = unit;
+            cfd[c][1][10] = unit / 2.0;
+            cfd[c][1][11] = unit / 2.0;
             cff[c][0][1]  = unit * 32.0 / 31.0;
             cff[c][1][0]  = unit * 32.0 / 31.0;
         end
@@ -227,19 +231,24 @@ module cdac_model (
     end
 
     // charge kept at the sampler's opening
-    always @(negedge sample) begin
-        track();
-        read_plates();
-        for (int n = 0; n < FLOATING; n++) begin
-            frozen[n] = node_charge(n);
-            last[n]   = v[n];
+    always @(posedge sample or negedge sample) begin
+        if (sample)
+            held = 1'b0;
+        else begin
+            track();
+            read_plates();
+            for (int n = 0; n < FLOATING; n++) begin
+                frozen[n] = node_charge(n);
+                last[n]   = v[n];
+            end
+            holds++;
+            held = 1'b1;
         end
-        holds++;
     end
 
     // the solve reads its inputs inside tasks, so the list is written out
     always @(sample or top_drive or topl_drive or vcm or b9 or b8 or b7 or b6 or b5 or b4
-             or b3 or b2 or b1 or b0 or trim or column or holds) begin
+             or b3 or b2 or b1 or b0 or bh or trim or column or holds) begin
         // Newton starts from the last solution, which is never more than a plate step away
         for (int n = 0; n < FLOATING; n++)
             v[n] = last[n];

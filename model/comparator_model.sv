@@ -30,6 +30,7 @@ module comparator_model (
     int  memory_points;
     real last_input;
     int  noise_on;
+    int  decision_noise_on;
     longint unsigned state;
 
     function automatic real draw();
@@ -77,6 +78,9 @@ module comparator_model (
             $fclose(fd);
         end
         if ($value$plusargs("noise=%d", noise_on)) ;
+        // +decision_noise=0 leaves the other noise on, for the SNDR's budget
+        decision_noise_on = 1;
+        if ($value$plusargs("decision_noise=%d", decision_noise_on)) ;
         if ($value$plusargs("seed=%d", seed)) ;
         state = seed_state(seed, 2);
         cmp   = 1'b0;
@@ -113,7 +117,7 @@ module comparator_model (
 
     always @(posedge clk) begin
         real noise, input_volts;
-        noise = (noise_on != 0) ? noise_rms * draw() : 0.0;
+        noise = (noise_on != 0 && decision_noise_on != 0) ? noise_rms * draw() : 0.0;
         // the input switch holds the preamplifier at VTH while TOP samples
         input_volts = sample ? 0.0 : top - vth;
         if (rst_n) begin

@@ -9,6 +9,8 @@ module sar_logic (
     output logic       eq,
     output logic [9:0] up,
     output logic [9:0] dn,
+    output logic       uph,
+    output logic       dnh,
     output logic [9:0] dcds,
     output logic       valid
 );
@@ -22,8 +24,11 @@ module sar_logic (
     logic       vcm_return;
     logic [9:0] up_held;
     logic [9:0] dn_held;
-    logic [9:1] d1;
+    logic       uph_held;
+    logic       dnh_held;
+    logic [8:0] d1;
     logic [9:1] d2;
+    logic       below_vth;
 
     // reset release
     // ROW_START is ignored until released[2], a cycle after the sampler closes, so the
@@ -61,8 +66,10 @@ module sar_logic (
             vcm_return <= busy && cycle == 5'd12;
     end
 
-    assign up = vcm_return ? 10'd0 : up_held;
-    assign dn = vcm_return ? 10'd0 : dn_held;
+    assign up  = vcm_return ? 10'd0 : up_held;
+    assign dn  = vcm_return ? 10'd0 : dn_held;
+    assign uph = vcm_return ? 1'b0 : uph_held;
+    assign dnh = vcm_return ? 1'b0 : dnh_held;
 
     // sampler and equaliser
     // SAMPLE is low in reset so that the sampler's boost capacitor charges.
@@ -86,37 +93,59 @@ module sar_logic (
     end
 
     // decisions and plates
+    // Conversion 1 takes its MSB as known, since the reset level sits above VTH. The MSB
+    // plate is sent to VREFN at the edge that opens the sampler, and the analog top delays
+    // its move by about 2 ns so that it stays out of the sampled charge. Bits 8 to 0 are
+    // decided in c1 to c9 and the half unit in c10. A reset level below VTH, or less than
+    // half an LSB above it, leaves every one of them 0.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            d1      <= 9'd0;
-            d2      <= 9'd0;
-            up_held <= 10'd0;
-            dn_held <= 10'd0;
+            d1        <= 9'd0;
+            d2        <= 9'd0;
+            below_vth <= 1'b0;
+            up_held   <= 10'd0;
+            dn_held   <= 10'd0;
+            uph_held  <= 1'b0;
+            dnh_held  <= 1'b0;
         end else if (busy) begin
-            for (int i = 0; i < 10; i++) begin
-                if (cycle == 10 - i || cycle == LAST_DECISION - i) begin
+            if (cycle == 5'd0) begin
+                up_held[9] <= 1'b0;
+                dn_held[9] <= 1'b1;
+            end
+
+            for (int i = 0; i < 9; i++) begin
+                if (cycle == 9 - i) begin
+                    d1[i]      <= cmp;
                     up_held[i] <= !cmp;
                     dn_held[i] <= cmp;
                 end
             end
 
-            // bit 0 of each conversion is used straight from cmp
-            for (int i = 1; i < 10; i++) begin
-                if (cycle == 10 - i)
-                    d1[i] <= cmp;
+            // bit 0 of conversion 2 is used straight from cmp
+            for (int i = 0; i < 10; i++) begin
+                if (cycle == LAST_DECISION - i) begin
+                    up_held[i] <= !cmp;
+                    dn_held[i] <= cmp;
+                end
+            end
+            for (int i = 1; i < 10; i++)
                 if (cycle == LAST_DECISION - i)
                     d2[i] <= cmp;
-            end
 
-            // reversal after the last reset decision
+            // reversal after the half-unit decision, the MSB plate kept at VREFN
             if (cycle == 5'd10) begin
-                up_held <= {1'b0, d1[8:1], cmp};
-                dn_held <= {1'b1, ~d1[8:1], !cmp};
+                up_held   <= {1'b0, d1};
+                dn_held   <= {1'b1, ~d1};
+                uph_held  <= cmp;
+                dnh_held  <= !cmp;
+                below_vth <= d1 == 9'd0 && !cmp;
             end
 
             if (cycle == 5'd13 || cycle == LAST_DECISION) begin
-                up_held <= 10'd0;
-                dn_held <= 10'd0;
+                up_held  <= 10'd0;
+                dn_held  <= 10'd0;
+                uph_held <= 1'b0;
+                dnh_held <= 1'b0;
             end
         end
     end
@@ -129,7 +158,7 @@ module sar_logic (
         end else begin
             valid <= busy && cycle == LAST_DECISION;
             if (busy && cycle == LAST_DECISION)
-                dcds <= d1[9] ? ~{d2[9:1], cmp} : 10'h3ff;
+                dcds <= below_vth ? 10'h3ff : ~{d2[9:1], cmp};
         end
     end
 

@@ -4,7 +4,7 @@
 // leave in two vectors: the analog controls and the code.
 module sar_logic_cosim (
     input  logic [3:0]  din,
-    output logic [21:0] controls,
+    output logic [23:0] controls,
     output logic [10:0] code
 );
 
@@ -17,6 +17,8 @@ module sar_logic_cosim (
         .eq        (controls[1]),
         .up        (controls[11:2]),
         .dn        (controls[21:12]),
+        .uph       (controls[22]),
+        .dnh       (controls[23]),
         .dcds      (code[9:0]),
         .valid     (code[10])
     );

@@ -1,6 +1,6 @@
 * 5+5 split capacitor DAC with bridge trim bank
 
-.subckt cdac TOP TOPL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 T3 T2 T1 T0 VSSA
+.subckt cdac TOP TOPL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BH T3 T2 T1 T0 VSSA
 
 * msb array on TOP, 16 8 4 2 1 units
 * 4.1 um square unit: 36 fF nominal, 31 fF at cap low keeps alpha >= 0.97
@@ -69,13 +69,22 @@ xc1a TOPL B1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xc1b TOPL B1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xc0a TOPL B0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 
+* half unit for conversion 1's eleventh decision
+* 2.74 um square (16.8 fF), 0.46 of a unit as drawn: its wiring and its coupling to T0's far
+* plate bring its step to 0.511, 0.492 and 0.486 lsb at tt, ss_cold and ff_hot (signoff run
+* signoff/cdac.toml, extracted array). No rectangle halves both area and perimeter, and the
+* square, with the least perimeter, drifts least over the cap corners
+xcha TOPL BH sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+
 * bridge, one unit plus 1.1 um square (3.3 fF): the drawn array's own TOPL load moves the
 * carry zero down, and 1.1 um brings it back near trim code 8 on the extracted netlist
 xcba TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xcbb TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
-* termination, 3.1 um square (21 fF): with the bridge, sets where the carry zero falls
-xcterm TOPL VSSA sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* termination, 1.35 um square (4.5 fF): with the half unit at VCM it keeps TOPL's 21 fF, so the
+* best trim codes stay 8, 9 and 5 at tt, ss_cold and ff_hot (same run). It sits on the small
+* bridge capacitor's TOPL plate, so its top plate is VSSA
+xcterm VSSA TOPL sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 
 * trim bank, 1.58 um square unit (6.0 fF): 0.16 lsb of carry step a code in the schematic,
 * 0.11 to 0.14 lsb on the extracted array, where the far plates' wiring loads them

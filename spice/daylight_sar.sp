@@ -7,7 +7,7 @@
 * logic
 xlogic CLK RST_N ROW_START cmp sample_l eq_l
 + up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 uph dnh
 + DCDS9 DCDS8 DCDS7 DCDS6 DCDS5 DCDS4 DCDS3 DCDS2 DCDS1 DCDS0 VALID VDDD VSSD sar_logic
 
 * control buffers, non-inverting
@@ -26,9 +26,12 @@ xeqdrive clk_a eq_l done eq VDDA VSSA eqdrive
 
 * sampler, array and switches
 xsampler VIN VCM top topl sample VDDA VSSA sampler
-xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 t3 t2 t1 t0 VSSA cdac
+xdac top topl b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bh t3 t2 t1 t0 VSSA cdac
 xtrim TRIM3 TRIM2 TRIM1 TRIM0 t3 t2 t1 t0 sample VCM VDDA VSSA trimsw
-xsw9 up9 dn9 b9 VREFP VCM VREFN VDDA VSSA refsw
+* The logic sets conversion 1's MSB plate in the edge that opens the sampler, so the
+* VREFN request is held back about 2 ns to keep the step out of the sampled charge.
+xmsbdelay dn9 dn9_late VDDA VSSA risedelay
+xsw9 up9 dn9_late b9 VREFP VCM VREFN VDDA VSSA refsw
 xsw8 up8 dn8 b8 VREFP VCM VREFN VDDA VSSA refsw_mid
 xsw7 up7 dn7 b7 VREFP VCM VREFN VDDA VSSA refsw_mid
 xsw6 up6 dn6 b6 VREFP VCM VREFN VDDA VSSA refsw_small
@@ -38,6 +41,7 @@ xsw3 up3 dn3 b3 VREFP VCM VREFN VDDA VSSA refsw_mid
 xsw2 up2 dn2 b2 VREFP VCM VREFN VDDA VSSA refsw_mid
 xsw1 up1 dn1 b1 VREFP VCM VREFN VDDA VSSA refsw_small
 xsw0 up0 dn0 b0 VREFP VCM VREFN VDDA VSSA refsw_small
+xswh uph dnh bh VREFP VCM VREFN VDDA VSSA refsw_small
 
 * comparator
 xbias IBIAS vbn vbc VDDA VSSA bias
@@ -76,6 +80,19 @@ xeqinv eqb eq_step VDD VSS invweak
 xeqdone eq_step DONE eqdb VDD VSS nor2
 xeqbuf eqdb EQ VDD VSS invweak
 .ends eqdrive
+
+.subckt risedelay A Y VDD VSS
+* Y follows A down at once and up only after the slow chain has fallen. Two slow stages
+* and a weak one move the MSB plate 2.1, 2.4 and 2.8 ns after SAMPLE falls at ff_hot, tt
+* and ss_cold (channel msb_after_open_ns). The sampler's boosted gate is down within
+* 0.15 ns, and a single slow stage gave 0.4 to 0.7 ns (a deck of the sampler, the array
+* and the MSB switch alone, not kept).
+xfast A ab VDD VSS invweak
+xslow1 A late1 VDD VSS invslow
+xslow2 late1 late2 VDD VSS invslow
+xlast late2 ab_late VDD VSS invweak
+xjoin ab ab_late Y VDD VSS nor2
+.ends risedelay
 
 .subckt invweak A Y VDD VSS
 * 1/0.15 and 2/0.15: about 0.1 ns into the few fF of a gate input or a nand

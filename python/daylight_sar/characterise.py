@@ -18,10 +18,12 @@ MEMORY_PREVIOUS = np.array([-0.35, -0.15, -0.047, 0.047, 0.15, 0.35])
 # fine steps where a working comparator's memory lies, coarse ones to bound a failing one
 MEMORY_STEPS = np.concatenate((0.25e-3 * np.arange(1, 9), 1e-3 * np.array([3, 4, 6, 8, 12])))
 OFFSET_INSTANCES = 64
-PORTS = ["top", "topl", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0",
+PORTS = ["top", "topl", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bh",
          "t3", "t2", "t1", "t0"]
 FLOATING = ["top", "topl", "t3", "t2", "t1", "t0"]
-DRIVEN = ["b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
+DRIVEN = ["b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bh"]
+# the last driven index is ground, after the plates
+GROUND = len(DRIVEN)
 VCM = 0.9
 VTH = 1.06
 BOLTZMANN = 1.380649e-23
@@ -47,6 +49,37 @@ def bench_references(root="."):
         raise ValueError("benches/channel_setup.sp: no gain_ref")
     gain_ref = float(match.group(1))
     return VCM + 0.4 / gain_ref, VCM, VCM - 0.4 / gain_ref, VTH
+
+
+def subckt_ports(text, name):
+    """The port list of a subcircuit in a netlist, in lower case, or None."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            ports = fields[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p.lower() for p in ports if "=" not in p]
+    return None
+
+
+def check_array_ports(netlist=None):
+    """Fails unless the simulated array's ports are the ones the decks are written for."""
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not os.path.isfile(netlist):
+        raise spice.SimulationError("SIGNOFF_NETLIST must be set to a file")
+    ports = subckt_ports(read_text(netlist), "cdac")
+    if ports != PORTS + ["vssa"]:
+        raise spice.SimulationError(f"the netlist's cdac has ports {ports}, the decks are "
+                                    f"written for {PORTS + ['vssa']}")
+
+
+def array_instance(name, top, topl, plates, trims):
+    """An array instance with every driven plate on plates and the trim plates on trims."""
+    return " ".join([name, top, topl] + [plates] * len(DRIVEN) + list(trims) + ["0", "cdac"])
 
 
 def array_deck(columns):
@@ -86,8 +119,8 @@ def capacitances(workdir, columns):
     """Per column, the capacitance from each floating node to every other port and to
     ground (F), from its AC current into each port's source at 1 kHz."""
     omega = 2 * np.pi * 1e3
-    cff = np.zeros((columns, 6, 6))
-    cfd = np.zeros((columns, 6, 11))
+    cff = np.zeros((columns, len(FLOATING), len(FLOATING)))
+    cfd = np.zeros((columns, len(FLOATING), len(DRIVEN) + 1))
     for n, node in enumerate(FLOATING):
         plot = spice.read_raw(os.path.join(workdir, f"caps_{node}.raw"))
         vectors = next(iter(plot.values()))[0]
@@ -104,7 +137,7 @@ def capacitances(workdir, columns):
                     cff[c, n, FLOATING.index(p)] = value
                 else:
                     cfd[c, n, DRIVEN.index(p)] = value
-            cfd[c, n, 10] = total - coupled
+            cfd[c, n, GROUND] = total - coupled
     if np.any(cff < -1e-18) or np.any(cfd < -1e-18):
         raise spice.SimulationError("negative capacitance read from the array deck")
     return cff, cfd
@@ -150,7 +183,7 @@ def column_deck(root):
               "vsamp samp_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 79.8n 120n)",
               "xsbuf samp_src sample vdda 0 bufstrong",
               "xsampler vin_col vcm itop itopl sample vdda 0 sampler",
-              "xarray itop itopl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm it3 it2 it1 it0 0 cdac",
+              array_instance("xarray", "itop", "itopl", "vcm", ("it3", "it2", "it1", "it0")),
               "vtrim3 trim3 0 {vdd}", "vtrim2 trim2 0 0", "vtrim1 trim1 0 0", "vtrim0 trim0 0 0",
               "xtrim trim3 trim2 trim1 trim0 it3 it2 it1 it0 sample vcm vdda 0 trimsw",
               "veqi eqi 0 {vdd}", "vopen open 0 {vdd}", "vjoin joined 0 0",
@@ -167,8 +200,8 @@ def column_deck(root):
                   f"vqplates{state} q{state}plates 0 0.9", f"vqtopl{state} q{state}topl 0 0.9",
                   f"xq{state}sampler qvin vcm q{state}top q{state}topl_s qsample vdda 0 sampler",
                   f"rq{state}topl q{state}topl_s q{state}topl 1",
-                  f"xq{state}array q{state}top q{state}topl" + f" q{state}plates" * 10 +
-                  f" q{state}t3 q{state}t2 q{state}t1 q{state}t0 0 cdac",
+                  array_instance(f"xq{state}array", f"q{state}top", f"q{state}topl",
+                                 f"q{state}plates", [f"q{state}t{k}" for k in range(3, -1, -1)]),
                   f"xq{state}trim trim3 trim2 trim1 trim0 q{state}t3 q{state}t2 q{state}t1 q{state}t0"
                   " qsample vcm vdda 0 trimsw",
                   f"xq{state}switch q{state}top q{state}pre vth {control} vdda 0 topswitch",
@@ -592,7 +625,7 @@ def memory_deck(root, header=None, step_delay=0.5e-9):
     lines += [f".include {os.path.abspath(os.path.join(root, 'spice', 'daylight_sar.sp'))}",
               "vdda vdda 0 {vdd}", "vcm vcm 0 0.9", "vth inn 0 1.06", "ib vdda ibias 5u",
               "vtop topsrc 0 pwl(" + " ".join(points) + ")", "rtop topsrc top 1k",
-              "xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac",
+              array_instance("xdac", "top", "topl", "vcm", ("0", "0", "0", "0")),
               "rtopl topl vcm 10meg",
               "vclkin clkin 0 pulse(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)",
               "xclkbuf clkin clk_a vdda 0 bufweak",
@@ -705,6 +738,7 @@ def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
     columns = COLUMNS if mismatch else 1
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
+    check_array_ports()
     spice.run(array_deck(columns), "array", workdir)
     cff, cfd = capacitances(workdir, columns)
     # Each preamplifier instance costs the simulator's parser far more than an array does,
@@ -740,7 +774,7 @@ def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
     # TOP's linear charge to ground and to the trim plates is already in the device
     # charges, which were taken with only the plates and TOPL on sources
     cff[:, 0, 2:] = 0.0
-    cfd[:, 0, 10] = 0.0
+    cfd[:, 0, GROUND] = 0.0
     c_topl = cff[:, 1, :].sum(axis=1) + cfd[:, 1, :].sum(axis=1)
     ktc_top = np.sqrt(BOLTZMANN * temperature / c_top)
     ktc_topl = np.sqrt(BOLTZMANN * temperature / c_topl.mean())
@@ -770,7 +804,7 @@ def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
     return {
         "columns": columns,
         "c_top_ff": c_top * 1e15,
-        "c_dac_ff": (cfd[0, 0, :10].sum() + cff[0, 0, 1]) * 1e15,
+        "c_dac_ff": (cfd[0, 0, :GROUND].sum() + cff[0, 0, 1]) * 1e15,
         "offset_instances": instances,
         "offset_sigma_mv": float(np.std(instance_offsets, ddof=1) * 1e3) if instances > 1 else 0.0,
         "offset_mean_mv": float(np.mean(instance_offsets) * 1e3),

@@ -14,8 +14,11 @@ class ModelError(RuntimeError):
     pass
 
 
-def convert(model_dir, columns, trims, vrst, vsig, noise=True, seed=1, binary=BINARY):
-    """One code a row, rows converted back to back in the given order."""
+def convert(model_dir, columns, trims, vrst, vsig, noise=True, seed=1, binary=BINARY,
+            decision_noise=True):
+    """One code a row, rows converted back to back in the given order. Without model_dir
+    the column is the model's own ideal one. decision_noise False leaves the comparator's
+    noise out and the sampler's in."""
     columns, trims, vrst, vsig = np.broadcast_arrays(np.asarray(columns), np.asarray(trims),
                                                      np.asarray(vrst, float), np.asarray(vsig, float))
     if columns.size == 0:
@@ -33,9 +36,12 @@ def convert(model_dir, columns, trims, vrst, vsig, noise=True, seed=1, binary=BI
         rows_path = os.path.join(scratch, "rows.bin")
         codes_path = os.path.join(scratch, "codes.bin")
         rows.tofile(rows_path)
-        result = subprocess.run([binary, f"+rows={rows_path}", f"+codes={codes_path}",
-                                 f"+model_dir={model_dir}", f"+noise={int(bool(noise))}",
-                                 f"+seed={seed}"], capture_output=True, text=True)
+        arguments = [binary, f"+rows={rows_path}", f"+codes={codes_path}",
+                     f"+noise={int(bool(noise))}", f"+seed={seed}",
+                     f"+decision_noise={int(bool(decision_noise))}"]
+        if model_dir is not None:
+            arguments.append(f"+model_dir={model_dir}")
+        result = subprocess.run(arguments, capture_output=True, text=True)
         if result.returncode != 0:
             raise ModelError(f"model run failed: {result.stderr.strip()[:400]}")
         codes = np.fromfile(codes_path, dtype="<i2")

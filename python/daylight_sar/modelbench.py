@@ -22,6 +22,7 @@ SNDR_ROWS = 4096
 TRIM_HALF_SPAN_LSB = 7.0
 SNDR_CYCLES = 2039
 SNDR_AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
+STRETCH_DB = 59.0
 
 
 def trim_columns(model_dir, columns):
@@ -97,17 +98,38 @@ def fpn(model_dir, columns):
     return figures
 
 
-def sndr(model_dir, column, trim_code):
-    """Near-Nyquist sine at -0.5 dBFS, coherent, with a new reset level every row."""
+def sndr(model_dir, column, trim_code, noise=True, decision_noise=True):
+    """Near-Nyquist sine at -0.5 dBFS, coherent, with a new reset level every row. Returns
+    the SNDR, the rms of everything but the sine in LSB, and the codes."""
     rng = np.random.default_rng(6)
     k = np.arange(SNDR_ROWS)
     dv = 0.4 + SNDR_AMPLITUDE * np.sin(2 * np.pi * SNDR_CYCLES * k / SNDR_ROWS)
     vrst = rng.uniform(1.1, 1.4, SNDR_ROWS)
-    codes = column_model.convert(model_dir, column, trim_code, vrst, vrst - dv, seed=7)
+    codes = column_model.convert(model_dir, column, trim_code, vrst, vrst - dv, seed=7,
+                                 noise=noise, decision_noise=decision_noise)
     spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     signal = spectrum[SNDR_CYCLES]
     rest = spectrum[1:].sum() - signal
-    return float(10 * np.log10(signal / rest)), codes
+    ratio = signal / rest
+    return float(10 * np.log10(ratio)), float(np.sqrt(codes.var() / (1 + ratio))), codes
+
+
+def sndr_budget(model_dir, column, trim_code, sndr_db, error_lsb, decision_noise,
+                target_db=STRETCH_DB):
+    """The error of the SNDR run split by the same rows run without noise and without the
+    comparator's noise: quantisation with the array's and sampler's nonlinearity, kT/C,
+    and the comparator's noise in both conversions, in LSB rms. Also the decision noise
+    that would reach target_db with the rest unchanged, or zero where the rest alone
+    misses it."""
+    _, quiet, _ = sndr(model_dir, column, trim_code, noise=False)
+    _, sampled, _ = sndr(model_dir, column, trim_code, decision_noise=False)
+    ktc = np.sqrt(max(sampled ** 2 - quiet ** 2, 0.0))
+    comparator = np.sqrt(max(error_lsb ** 2 - sampled ** 2, 0.0))
+    allowed = error_lsb * 10 ** ((sndr_db - target_db) / 20)
+    room = allowed ** 2 - sampled ** 2
+    needed = decision_noise * np.sqrt(room) / comparator if room > 0 and comparator > 0 else 0.0
+    return {"quiet": quiet, "ktc": ktc, "comparator": comparator, "allowed": allowed,
+            "needed_uv": needed * 1e6}
 
 
 def main():
@@ -128,7 +150,10 @@ def main():
         column_yield, ramp_conversions, columns_linearity, ramp_dv, ramp_codes = \
             ramp_linearity(model_dir, columns, chosen)
         noise = fpn(model_dir, columns)
-        sndr_db, sndr_codes = sndr(model_dir, 0, int(chosen[0]))
+        sndr_db, sndr_error, sndr_codes = sndr(model_dir, 0, int(chosen[0]))
+        decision = figures["decision"]
+        budget = sndr_budget(model_dir, 0, int(chosen[0]), sndr_db, sndr_error,
+                             decision["noise"])
         # the datasheet's curves
         np.savez_compressed(os.path.join(workdir, "curves.npz"),
                             dnl=np.array([c.dnl for c in columns_linearity]),
@@ -144,7 +169,6 @@ def main():
     print(f"model: comparator noise {figures['cmp_noise_uv']:.1f} uV from .noise, "
           f"{figures['cmp_noise_cds_uv']:.1f} uV a decision after the two conversions' "
           f"cancellation of slow noise (an estimate), not used")
-    decision = figures["decision"]
     print(f"model: decision noise {decision['decision_sigma'] * 1e6:.1f} uV from an S-curve of "
           f"{decision['decisions']} decisions (thermal noise of preamplifier and latch, seeded "
           f"transient, source check {decision['check_ratio']:.3f}), flicker "
@@ -163,6 +187,15 @@ def main():
           f"fpn {2 * FPN_ROWS}; sndr {SNDR_ROWS} on one column")
     print(f"model: worst DNL {column_yield.dnl_lsb.max():.3f} LSB, worst INL {column_yield.inl_lsb.max():.3f} LSB")
     print(f"model: fpn dark {noise['dark']:.3f} LSB, at 25 mV {noise['25mv']:.3f} LSB")
+    print(f"model: sndr error {sndr_error:.3f} LSB rms: quantisation and nonlinearity "
+          f"{budget['quiet']:.3f}, kT/C {budget['ktc']:.3f}, comparator in both conversions "
+          f"{budget['comparator']:.3f} (by difference of the same rows run without noise and "
+          f"without the comparator's); {STRETCH_DB:.0f} dB allows {budget['allowed']:.3f}")
+    if budget["needed_uv"] > 0:
+        print(f"model: {STRETCH_DB:.0f} dB needs the decision noise at "
+              f"{budget['needed_uv']:.1f} uV or less, the rest unchanged")
+    else:
+        print(f"model: {STRETCH_DB:.0f} dB is out of reach of the comparator alone")
     print(f"model: {time.time() - started:.0f} s")
     print(f"model: cpu {spice.cpu_seconds():.1f} s")
     print(f"fpn_sigma_lsb = {max(noise.values()):.4f}")

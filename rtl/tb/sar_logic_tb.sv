@@ -5,7 +5,7 @@ module sar_logic_tb;
     localparam real PERIOD = 40.0;
     localparam real VTH    = 1.06;
     localparam real LSB    = 0.8 / 1024.0;
-    localparam int  PLANNED_CHECKS = 47;
+    localparam int  PLANNED_CHECKS = 67;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -15,6 +15,8 @@ module sar_logic_tb;
     logic       eq;
     logic [9:0] up;
     logic [9:0] dn;
+    logic       uph;
+    logic       dnh;
     logic [9:0] dcds;
     logic       valid;
 
@@ -31,25 +33,34 @@ module sar_logic_tb;
     always #(PERIOD / 2) clk = !clk;
 
     // ideal dac and comparator
-    function automatic real plate_sum(input logic [9:0] up_bits, input logic [9:0] dn_bits);
-        real sum = 0.0;
+    function automatic real plate_sum(input logic [9:0] up_bits, input logic [9:0] dn_bits,
+                                      input logic up_half, input logic dn_half);
+        real sum = 0.25 * LSB * (real'(up_half) - real'(dn_half));
         for (int i = 0; i < 10; i++)
             sum += (2.0 ** (i - 1)) * LSB * (real'(up_bits[i]) - real'(dn_bits[i]));
         return sum;
     endfunction
 
+    // The analog top delays the MSB switch's DN by 2 ns on its rising edge only, so that
+    // the plate leaves VCM after the sampler has opened at the same falling edge.
+    logic       msb_down;
+    logic [9:0] dn_plates;
+
+    assign #(2, 0) msb_down = dn[9];
+    assign dn_plates = {msb_down, dn[8:0]};
+
     always @* begin
         if (sample)
-            held = vin - plate_sum(up, dn);
-        top = held + plate_sum(up, dn);
+            held = vin - plate_sum(up, dn_plates, uph, dnh);
+        top = held + plate_sum(up, dn_plates, uph, dnh);
     end
 
     always @(posedge clk)
         cmp <= #2 top > VTH;
 
     // monitors
-    always @(up or dn)
-        if ((up & dn) != 10'd0)
+    always @(up or dn or uph or dnh)
+        if ((up & dn) != 10'd0 || (uph && dnh))
             overlaps++;
 
     always @(posedge valid)
@@ -63,16 +74,34 @@ module sar_logic_tb;
         end
     endtask
 
-    // Reference transfer of the ideal column, with the first residue carried
-    // into the second conversion.
+    // Ideal first conversion: the MSB plate at VREFN, bits 8 to 0, then the half unit.
+    // Returns {d1[8:0], half unit}, or the residue in LSB.
+    function automatic logic [9:0] first_decisions(input real vrst);
+        logic [9:0] decisions;
+        real level = (vrst - VTH) / LSB - 256.0;
+        for (int k = 0; k < 10; k++) begin
+            decisions[9 - k] = level > 0.0;
+            level += (decisions[9 - k] ? -1.0 : 1.0) * 2.0 ** (7 - k);
+        end
+        return decisions;
+    endfunction
+
+    function automatic real first_residue(input real vrst);
+        logic [9:0] decisions = first_decisions(vrst);
+        real level = (vrst - VTH) / LSB - 256.0;
+        for (int k = 0; k < 10; k++)
+            level += (decisions[9 - k] ? -1.0 : 1.0) * 2.0 ** (7 - k);
+        return level;
+    endfunction
+
+    // Reference transfer of the ideal column, with the first residue carried into the
+    // second conversion. No decision of conversion 1 above zero reads as a reset level
+    // below VTH.
     function automatic int expected_code(input real vrst, input real vsig);
-        real x1 = (vrst - VTH) / LSB;
-        real residue;
-        int  code;
-        if (x1 <= 0.0)
+        int code;
+        if (first_decisions(vrst) == 10'd0)
             return 1023;
-        residue = x1 + 511.5 - $floor(x1 + 512.0);
-        code = int'($floor((vrst - vsig) / LSB - residue));
+        code = int'($floor((vrst - vsig) / LSB - first_residue(vrst)));
         if (code < 0)
             code = 0;
         if (code > 1023)
@@ -113,11 +142,49 @@ module sar_logic_tb;
         check(code == expected, what);
     endtask
 
+    // One row watched in the middle of every phase. The MSB plate must sit at VREFN from
+    // the falling edge of c0 until the plates return to VCM, and the half unit opposite
+    // its decision from the reversal until then, at VCM otherwise.
+    task automatic check_row_plates(input real vrst, input real vsig, input string what);
+        logic [9:0] decisions;
+        int         expected;
+        int         msb_errors = 0;
+        int         half_errors = 0;
+        bit         msb_down_wanted, reversed;
+
+        decisions = first_decisions(vrst);
+        expected = expected_code(vrst, vsig);
+        vin = vrst;
+        launch_row();
+        for (int n = 0; n <= 24; n++) begin
+            if (n > 0)
+                @(posedge clk);
+            if (n == 4)
+                vin = vsig;
+            for (int late = 0; late < 2; late++) begin
+                #(late ? 20 : 10);
+                msb_down_wanted = n <= 12 && (late || n >= 1);
+                reversed = n <= 12 && (n >= 11 || (late && n == 10));
+                if (msb_down_wanted && (up[9] !== 1'b0 || dn[9] !== 1'b1))
+                    msb_errors++;
+                if (reversed ? uph !== decisions[0] || dnh !== !decisions[0]
+                             : uph !== 1'b0 || dnh !== 1'b0)
+                    half_errors++;
+            end
+        end
+        $display("%-24s vrst %.4f vsig %.4f dcds %4d expected %4d, half unit %b", what, vrst,
+                 vsig, dcds, expected, decisions[0]);
+        check(dcds == expected, what);
+        check(msb_errors == 0, {what, ", MSB plate"});
+        check(half_errors == 0, {what, ", half unit"});
+        vin = vrst;
+    endtask
+
     // Compares sample, eq, the plate activity and valid with the row table at
     // the middle of each high and low phase of c0 to c24.
     task automatic check_schedule;
         int errors = 0;
-        logic want_sample, want_eq, want_plates, want_valid;
+        logic want_sample, want_eq, want_plates, want_half, want_valid;
         vin = 1.25;
         launch_row();
         for (int n = 0; n <= 24; n++) begin
@@ -126,18 +193,20 @@ module sar_logic_tb;
             #10;
             want_sample = n == 0 || (n >= 11 && n <= 12) || n == 24;
             want_eq     = n == 0 || (n >= 11 && n <= 13) || n == 24;
-            want_plates = (n >= 2 && n <= 12) || (n >= 15 && n <= 23);
+            want_plates = (n >= 1 && n <= 12) || (n >= 15 && n <= 23);
+            want_half   = n >= 11 && n <= 12;
             want_valid  = n == 24;
             if (sample !== want_sample || eq !== want_eq || valid !== want_valid
-                || ((up | dn) != 10'd0) !== want_plates)
+                || ((up | dn) != 10'd0) !== want_plates || (uph | dnh) !== want_half)
                 errors++;
             #20;
             want_sample = (n >= 10 && n <= 11) || n >= 23;
             want_eq     = (n >= 10 && n <= 12) || n >= 23;
-            want_plates = (n >= 1 && n <= 12) || (n >= 14 && n <= 22);
+            want_plates = n <= 12 || (n >= 14 && n <= 22);
+            want_half   = n >= 10 && n <= 12;
             want_valid  = n == 23;
             if (sample !== want_sample || eq !== want_eq || valid !== want_valid
-                || ((up | dn) != 10'd0) !== want_plates)
+                || ((up | dn) != 10'd0) !== want_plates || (uph | dnh) !== want_half)
                 errors++;
         end
         check(errors == 0, "row schedule");
@@ -146,11 +215,11 @@ module sar_logic_tb;
     // Icarus 13 misreads $isunknown of a concatenation wider than 32 bits, so
     // the outputs are gathered into one vector first.
     task automatic check_reset_state(input string what);
-        logic [32:0] outputs;
-        outputs = {sample, eq, up, dn, dcds, valid};
+        logic [34:0] outputs;
+        outputs = {sample, eq, up, dn, uph, dnh, dcds, valid};
         check(!$isunknown(outputs), {what, " known"});
-        check(sample === 1'b0 && eq === 1'b1 && up === 10'd0 && dn === 10'd0
-              && dcds === 10'd0 && valid === 1'b0, {what, " values"});
+        check(sample === 1'b0 && eq === 1'b1 && up === 10'd0 && dn === 10'd0 && uph === 1'b0
+              && dnh === 1'b0 && dcds === 10'd0 && valid === 1'b0, {what, " values"});
     endtask
 
     // A row straight after reset. RST_N has been low with CLK running and is released 10 ns
@@ -207,6 +276,7 @@ module sar_logic_tb;
 
     initial begin
         logic [9:0] code;
+        logic [9:0] above, below;
         real        valid_delay;
         int         pulses;
 
@@ -230,6 +300,24 @@ module sar_logic_tb;
         check_code(1.0, 0.8, "reset below threshold");
         check_code(1.05, 1.05, "dark below threshold");
         check(expected_code(1.0, 0.8) == 1023, "forced code reference");
+
+        // The residue before the half-unit decision 0.1 LSB either side of zero: the half
+        // unit must be reversed, or the code moves by one.
+        above = first_decisions(VTH + 51.6 * LSB);
+        below = first_decisions(VTH + 51.4 * LSB);
+        check(above[0] && !below[0], "half-unit reference");
+        check_row_plates(VTH + 51.6 * LSB, VTH + (51.6 - 8.05) * LSB, "residue above half unit");
+        check_row_plates(VTH + 51.4 * LSB, VTH + (51.4 - 8.05) * LSB, "residue below half unit");
+        check_row_plates(VTH + 435.6 * LSB, VTH + (435.6 - 700.05) * LSB,
+                         "residue above, 700 LSB");
+        check_row_plates(VTH + 435.4 * LSB, VTH + (435.4 - 700.05) * LSB,
+                         "residue below, 700 LSB");
+
+        // Just above VTH only the half-unit decision is 1. Within half an LSB of VTH every
+        // decision is 0, which reads as below VTH.
+        check_row_plates(VTH + 0.8 * LSB, VTH - 7.7 * LSB, "reset just above VTH");
+        check_code(VTH + 0.3 * LSB, VTH - 8.2 * LSB, "reset 0.3 LSB above VTH");
+        check_row_plates(VTH - 0.2 * LSB, VTH - 8.7 * LSB, "reset just below VTH");
 
         // row timing
         convert(1.3, 1.0, code, valid_delay);
@@ -303,7 +391,7 @@ module sar_logic_tb;
 
         // plate overlap and totals
         check(overlaps == 0, "up and dn never both high");
-        check(valid_pulses == 20, "valid pulse count");
+        check(valid_pulses == 27, "valid pulse count");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -20,7 +20,9 @@ module logic_tb;
     localparam int RESET_MODES   = 3;
     localparam int SCALE_COUNT   = 8;
     localparam int LOW_COUNT     = 4;
-    localparam int NEAR_COUNT    = 2;
+    localparam int NEAR_COUNT    = 3;
+    localparam int HALF_COUNT    = 3;
+    localparam int HALF_SIDES    = 2;
 
     int  corner_codes [CORNER_COUNT] = '{0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 510, 511, 512, 513,
                                          767, 895, 959, 991, 1007, 1015, 1019, 1021, 1022, 1023};
@@ -32,12 +34,17 @@ module logic_tb;
     real scale_dv [SCALE_COUNT]      = '{0.8, 0.8 + LSB, 0.85, 1.0, 0.0, -LSB, -0.1, -0.3};
     real low_reset [LOW_COUNT]       = '{0.9, 1.0, 1.05, VTH - STEP / 2.0};
     real low_reset_dv [LOW_COUNT]    = '{-0.1, 0.0, 0.3, 0.8};
-    real near_reset [NEAR_COUNT]     = '{VTH + STEP / 2.0, VTH + 3.0 * STEP / 2.0};
-    real near_reset_dv [NEAR_COUNT]  = '{0.0, 0.2};
+    real near_reset [NEAR_COUNT]     = '{VTH + STEP / 2.0, VTH + 3.0 * STEP / 2.0,
+                                         VTH + 5.0 * STEP / 2.0};
+    real near_reset_dv [NEAR_COUNT]  = '{0.0, 0.2, 0.8};
+    real half_reset [HALF_COUNT]     = '{1.1, 1.25, 1.4 - STEP};
+    real half_side [HALF_SIDES]      = '{-0.2 * STEP, 0.2 * STEP};
+    int  half_codes [HALF_COUNT]     = '{8, 511, 1000};
 
     localparam int PLANNED = CORNER_LEVELS * CORNER_COUNT + EDGE_LEVELS * EDGE_COUNT * 2
                              + CORNER_LEVELS * SCALE_COUNT + LOW_COUNT * LOW_COUNT
-                             + NEAR_COUNT * NEAR_COUNT + PULSE_COUNT + HELD_ROWS
+                             + NEAR_COUNT * NEAR_COUNT + HALF_COUNT * HALF_SIDES * 2
+                             + PULSE_COUNT + HELD_ROWS
                              + 2 * RESET_MODES * RESET_COUNT + 1 + RANDOM_ROWS;
 
     // what ROW_START does around a reset
@@ -55,6 +62,8 @@ module logic_tb;
     logic       eq;
     logic [9:0] up;
     logic [9:0] dn;
+    logic       uph;
+    logic       dnh;
     logic       cmp;
     real        top;
     logic       conflict;
@@ -82,6 +91,8 @@ module logic_tb;
         .eq        (eq),
         .up        (up),
         .dn        (dn),
+        .uph       (uph),
+        .dnh       (dnh),
         .cmp       (cmp),
         .top       (top),
         .conflict  (conflict)
@@ -101,28 +112,34 @@ module logic_tb;
     always @(negedge valid)
         valid_fall_time = $realtime;
 
-    // reference transfer of the ideal column
-    function automatic real first_residue(input real vrst);
-        real level = vrst;
-        for (int k = 0; k < 10; k++)
-            if (level > VTH)
-                level -= 0.2 / (2.0 ** k);
+    // Reference transfer of the ideal column. Conversion 1 puts the MSB plate at VREFN
+    // undecided, then decides bits 8 to 0 and the half unit, {d1[8:0], half}.
+    function automatic logic [9:0] first_decisions(input real vrst);
+        logic [9:0] decisions;
+        real level = vrst - 0.2;
+        for (int k = 0; k < 10; k++) begin
+            decisions[9 - k] = level > VTH;
+            if (decisions[9 - k])
+                level -= 0.1 / (2.0 ** k);
             else
-                level += 0.2 / (2.0 ** k);
+                level += 0.1 / (2.0 ** k);
+        end
+        return decisions;
+    endfunction
+
+    function automatic real first_residue(input real vrst);
+        logic [9:0] decisions = first_decisions(vrst);
+        real level = vrst - 0.2;
+        for (int k = 0; k < 10; k++)
+            if (decisions[9 - k])
+                level -= 0.1 / (2.0 ** k);
+            else
+                level += 0.1 / (2.0 ** k);
         return level - VTH;
     endfunction
 
-    function automatic logic [9:0] first_decisions(input real vrst);
-        logic [9:0] d1;
-        real level = vrst;
-        for (int k = 0; k < 10; k++) begin
-            d1[9 - k] = level > VTH;
-            if (d1[9 - k])
-                level -= 0.2 / (2.0 ** k);
-            else
-                level += 0.2 / (2.0 ** k);
-        end
-        return d1;
+    function automatic bit read_as_below(input real vrst);
+        return first_decisions(vrst) == 10'd0;
     endfunction
 
     function automatic int plain_code(input real vrst, input real vsig);
@@ -136,7 +153,7 @@ module logic_tb;
     endfunction
 
     function automatic int expected_code(input real vrst, input real vsig);
-        return vrst > VTH ? plain_code(vrst, vsig) : 1023;
+        return read_as_below(vrst) ? 1023 : plain_code(vrst, vsig);
     endfunction
 
     // Inputs are kept at least 5 % of a step from any decision threshold, so that the
@@ -153,6 +170,11 @@ module logic_tb;
 
     function automatic real centred_reset(input real vrst);
         return VTH + ($floor((vrst - VTH) / STEP) + 0.5) * STEP;
+    endfunction
+
+    // the nearest reset level at which the half-unit decision changes
+    function automatic real half_unit_edge(input real vrst);
+        return VTH + ($floor((vrst - VTH) / LSB) + 0.5) * LSB;
     endfunction
 
     function automatic real clear_signal(input real vrst, input real vsig);
@@ -206,9 +228,10 @@ module logic_tb;
     endtask
 
     // Sample, eq, plate activity and valid against the row table, in the middle of the
-    // high (late = 0) or low (late = 1) phase of cycle n.
+    // high (late = 0) or low (late = 1) phase of cycle n. The MSB plate sits at VREFN from
+    // the falling edge of c0 until the plates return to VCM.
     task automatic check_phase(input int n, input bit late);
-        logic  want_sample, want_eq, want_plates, want_valid;
+        logic  want_sample, want_eq, want_plates, want_half, want_msb, want_valid;
         string phase;
         if (late)
             phase = $sformatf("c%0d low", n);
@@ -217,12 +240,16 @@ module logic_tb;
         if (!late) begin
             want_sample = n == 0 || n == 11 || n == 12 || n == 24;
             want_eq     = n == 0 || (n >= 11 && n <= 13) || n == 24;
-            want_plates = (n >= 2 && n <= 12) || (n >= 15 && n <= 23);
+            want_plates = (n >= 1 && n <= 12) || (n >= 15 && n <= 23);
+            want_half   = n == 11 || n == 12;
+            want_msb    = n >= 1 && n <= 12;
             want_valid  = n == 24;
         end else begin
             want_sample = n == 10 || n == 11 || n >= 23;
             want_eq     = (n >= 10 && n <= 12) || n >= 23;
-            want_plates = (n >= 1 && n <= 12) || (n >= 14 && n <= 22);
+            want_plates = n <= 12 || (n >= 14 && n <= 22);
+            want_half   = n >= 10 && n <= 12;
+            want_msb    = n <= 12;
             want_valid  = n == 23;
         end
         if (sample !== want_sample)
@@ -231,14 +258,19 @@ module logic_tb;
             note($sformatf("eq %b in %s", eq, phase));
         if (((up | dn) != 10'd0) !== want_plates)
             note($sformatf("plates %b/%b in %s", up, dn, phase));
+        if ((uph | dnh) !== want_half)
+            note($sformatf("half unit %b/%b in %s", uph, dnh, phase));
+        if (want_msb && (up[9] !== 1'b0 || dn[9] !== 1'b1))
+            note($sformatf("MSB plate %b/%b in %s", up[9], dn[9], phase));
         if (valid !== want_valid)
             note($sformatf("valid %b in %s", valid, phase));
     endtask
 
     task automatic check_idle();
-        if (sample !== 1'b1 || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0 || valid !== 1'b0)
-            note($sformatf("not idle: sample %b eq %b up %b dn %b valid %b",
-                           sample, eq, up, dn, valid));
+        if (sample !== 1'b1 || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0 || uph !== 1'b0
+            || dnh !== 1'b0 || valid !== 1'b0)
+            note($sformatf("not idle: sample %b eq %b up %b dn %b half %b/%b valid %b",
+                           sample, eq, up, dn, uph, dnh, valid));
     endtask
 
     // One row from its c0 edge to the low phase of c24. It starts from idle unless
@@ -250,7 +282,9 @@ module logic_tb;
     task automatic row(input string what, input real vrst, input real vsig,
                        input real vin_after = -1.0, input int pulse_at = -1,
                        input bit held = 1'b0, input bit next_start = 1'b0);
-        logic [9:0] d1;
+        logic [9:0] decisions;
+        logic [8:0] d1;
+        logic       half;
         int         expected, plain, got;
         int         rises, conflicts_before;
         real        start;
@@ -260,8 +294,10 @@ module logic_tb;
         reason_count = 0;
         expected = expected_code(vrst, vsig);
         plain = plain_code(vrst, vsig);
-        d1 = first_decisions(vrst);
-        forced = !d1[9];
+        decisions = first_decisions(vrst);
+        d1 = decisions[9:1];
+        half = decisions[0];
+        forced = read_as_below(vrst);
         got = -1;
         rises = valid_rises;
         conflicts_before = conflicts;
@@ -289,10 +325,12 @@ module logic_tb;
             #9 check_phase(n, 1'b0);
             if (n < 23 && dcds !== 10'(last_code))
                 note($sformatf("dcds %0d in c%0d high", dcds, n));
-            if (n == 10 && (up !== {~d1[9:1], 1'b0} || dn !== {d1[9:1], 1'b0}))
+            if (n == 10 && (up !== {1'b0, ~d1} || dn !== {1'b1, d1}))
                 note($sformatf("conversion 1 plates %b/%b", up, dn));
-            if (n == 11 && (up !== {1'b0, d1[8:0]} || dn !== {1'b1, ~d1[8:0]}))
+            if (n == 11 && (up !== {1'b0, d1} || dn !== {1'b1, ~d1}))
                 note($sformatf("reversed plates %b/%b", up, dn));
+            if (n == 11 && (uph !== half || dnh !== !half))
+                note($sformatf("reversed half unit %b/%b after decision %b", uph, dnh, half));
             if (n == 23 && !forced
                 && (up !== {10'(plain) & 10'h3fe} || dn !== {~10'(plain) & 10'h3fe}))
                 note($sformatf("conversion 2 plates %b/%b", up, dn));
@@ -303,8 +341,10 @@ module logic_tb;
                 vin = vsig;
             if (n == 12)
                 vin = vin_after < 0.0 ? vrst : vin_after;
-            if (n == 12 && (up !== {1'b0, d1[8:0]} || dn !== {1'b1, ~d1[8:0]}))
+            if (n == 12 && (up !== {1'b0, d1} || dn !== {1'b1, ~d1}))
                 note($sformatf("reversed plates %b/%b in c12", up, dn));
+            if (n == 12 && (uph !== half || dnh !== !half))
+                note($sformatf("reversed half unit %b/%b in c12", uph, dnh));
             if (n < 23 && dcds !== 10'(last_code))
                 note($sformatf("dcds %0d in c%0d low", dcds, n));
             if (n == 23)
@@ -339,10 +379,10 @@ module logic_tb;
     endtask
 
     task automatic check_reset_values(input string when);
-        if (sample !== 1'b0 || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0 || dcds !== 10'd0
-            || valid !== 1'b0)
-            note($sformatf("%s: sample %b eq %b up %b dn %b dcds %b valid %b", when,
-                           sample, eq, up, dn, dcds, valid));
+        if (sample !== 1'b0 || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0 || uph !== 1'b0
+            || dnh !== 1'b0 || dcds !== 10'd0 || valid !== 1'b0)
+            note($sformatf("%s: sample %b eq %b up %b dn %b half %b/%b dcds %b valid %b",
+                           when, sample, eq, up, dn, uph, dnh, dcds, valid));
     endtask
 
     task automatic hold_reset(input int cycles);
@@ -359,10 +399,10 @@ module logic_tb;
         logic want_sample;
         want_sample = edges == 3 || (edges == 2 && late);
         if (sample !== want_sample || eq !== 1'b1 || up !== 10'd0 || dn !== 10'd0
-            || dcds !== 10'd0 || valid !== 1'b0)
+            || uph !== 1'b0 || dnh !== 1'b0 || dcds !== 10'd0 || valid !== 1'b0)
             note($sformatf({"edge %0d after release, %s: sample %b eq %b up %b dn %b",
-                            " dcds %0d valid %b"}, edges, late ? "low" : "high",
-                           sample, eq, up, dn, dcds, valid));
+                            " half %b/%b dcds %0d valid %b"}, edges, late ? "low" : "high",
+                           sample, eq, up, dn, uph, dnh, dcds, valid));
     endtask
 
     // RST_N rises late in a low phase, as from the row generator, or early in a high
@@ -488,15 +528,30 @@ module logic_tb;
                 row($sformatf("dV %.4f V", scale_dv[i]), levels[level],
                     levels[level] - scale_dv[i]);
 
-        // reset level below and just above the threshold
+        // Reset level below and just above the threshold. Within half an LSB above it
+        // every decision of conversion 1 is 0, so the row reads as below it.
         for (int level = 0; level < LOW_COUNT; level++)
             for (int i = 0; i < LOW_COUNT; i++)
                 row("reset below threshold", low_reset[level],
                     low_reset[level] - low_reset_dv[i]);
         for (int level = 0; level < NEAR_COUNT; level++)
             for (int i = 0; i < NEAR_COUNT; i++)
-                row("reset just above threshold", near_reset[level],
-                    near_reset[level] - near_reset_dv[i]);
+                row(read_as_below(near_reset[level]) ? "reset within LSB/2 above threshold"
+                                                     : "reset just above threshold",
+                    near_reset[level],
+                    clear_signal(near_reset[level], near_reset[level] - near_reset_dv[i]));
+
+        // residue before the half-unit decision either side of zero
+        for (int level = 0; level < HALF_COUNT; level++)
+            for (int side = 0; side < HALF_SIDES; side++) begin
+                vrst = half_unit_edge(half_reset[level]) + half_side[side];
+                row($sformatf("half unit decided %0d, bottom of code %0d", side,
+                              half_codes[level]),
+                    vrst, signal_for(vrst, half_codes[level] + 0.02));
+                row($sformatf("half unit decided %0d, top of code %0d", side,
+                              half_codes[level]),
+                    vrst, signal_for(vrst, half_codes[level] + 0.98));
+            end
 
         // row_start again in mid-row
         for (int i = 0; i < PULSE_COUNT; i++) begin

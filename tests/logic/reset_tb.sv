@@ -3,7 +3,7 @@
 module reset_tb;
 
     localparam real PERIOD = 40.0;
-    localparam int  OUTPUTS = 7;
+    localparam int  OUTPUTS = 9;
 
     // every input unknown until driven
     logic       clk;
@@ -18,11 +18,14 @@ module reset_tb;
     logic       eq;
     logic [9:0] up;
     logic [9:0] dn;
+    logic       uph;
+    logic       dnh;
     logic       cmp;
     real        top;
     logic       conflict;
 
-    string names [OUTPUTS] = '{"dcds", "valid", "sample", "eq", "up", "dn", "cmp"};
+    string names [OUTPUTS] = '{"dcds", "valid", "sample", "eq", "up", "dn", "uph", "dnh",
+                               "cmp"};
     bit    unknown [OUTPUTS];
     bit    wrong [OUTPUTS];
     bit    checking = 1'b0;
@@ -45,6 +48,8 @@ module reset_tb;
         .eq        (eq),
         .up        (up),
         .dn        (dn),
+        .uph       (uph),
+        .dnh       (dnh),
         .cmp       (cmp),
         .top       (top),
         .conflict  (conflict)
@@ -53,14 +58,15 @@ module reset_tb;
     // Each output is tested on its own, because Icarus 13 misreads $isunknown of a
     // concatenation wider than 32 bits.
     function automatic bit [OUTPUTS-1:0] unknown_now();
-        return {$isunknown(cmp), $isunknown(dn), $isunknown(up), $isunknown(eq),
-                $isunknown(sample), $isunknown(valid), $isunknown(dcds)};
+        return {$isunknown(cmp), $isunknown(dnh), $isunknown(uph), $isunknown(dn),
+                $isunknown(up), $isunknown(eq), $isunknown(sample), $isunknown(valid),
+                $isunknown(dcds)};
     endfunction
 
     // cmp has no reset value: the latch keeps its last decision
     function automatic bit [OUTPUTS-1:0] wrong_now();
-        return {1'b0, dn !== 10'd0, up !== 10'd0, eq !== 1'b1, sample !== 1'b0,
-                valid !== 1'b0, dcds !== 10'd0};
+        return {1'b0, dnh !== 1'b0, uph !== 1'b0, dn !== 10'd0, up !== 10'd0, eq !== 1'b1,
+                sample !== 1'b0, valid !== 1'b0, dcds !== 10'd0};
     endfunction
 
     task automatic check_outputs();
