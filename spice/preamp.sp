@@ -49,10 +49,13 @@ xen OUTP EQ OUTN VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 xep OUTP eqb OUTN VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bandwidth limit
-* 17/17: about 600 fF a side, which halves the thermal noise bandwidth, with a time
-* constant near 10 ns that still gives most of the gain in the 17 ns window
-xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* 14/14: about 400 fF a side. The outputs are equalised until 7 to 11 ns before the
+* latch's edge, so the preamplifier's own noise at the edge is set by that window more
+* than by this load, and a lighter load gives the latch more gain. A lighter load also
+* widens the noise band of preamp_noise, which reads 109.4 uV at ff_hot against 120
+* (schematic, comparator_noise bench).
+xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .ends preamp
 
