@@ -66,6 +66,12 @@ while r < 4
   let r = r + 1
 end
 
+* TOP against VTH at the end of conversion 1 of the dark row, where the comparator's
+* offset and the array's mismatch show in an analog level beside the codes
+let tconv1 = t_first + 419e-9
+meas tran top_conv1 find v(xdut.top) at=$&tconv1
+let top_conv1_mv = (top_conv1 - v(vth)[0]) * 1e3
+
 * dark level, the signed worst of the dark row and the 8 LSB row less 7.5
 let dark_low = code[0]
 let dark_high = code[1] - 7.5
@@ -85,6 +91,7 @@ end
 if run_ok = 1
   echo "dcds_dark_lsb = $&dark_worst"
   echo "cds_error_lsb = $&cds_error"
+  echo "top_conv1_mv = $&top_conv1_mv"
 else
   echo "channel_mismatch: the run is void, so no figure is printed"
 end

@@ -378,10 +378,20 @@ def decision_sources(workdir):
     }
 
 
+def preamp_load(root):
+    """The instance line of the preamplifier's output capacitor on OUTP, from its netlist."""
+    text = read_text(os.path.join(root, "spice", "preamp.sp"))
+    match = re.search(r"^xcp OUTP VSSA (sky130_fd_pr__cap_mim_m3_1 .*)$", text, re.M)
+    if not match:
+        raise spice.SimulationError("no output capacitor xcp on OUTP in spice/preamp.sp")
+    return match.group(1).strip()
+
+
 def latch_deck(header, root, output_cm, step):
     """Ten latches alone in the analog top's clock timing, each input at the preamplifier's
-    output level and behind its 600 fF, at -2 to 2 steps in pairs, printing each latch's
-    clock edge and time to decide in the third cycle."""
+    output level and behind its output capacitor, at -2 to 2 steps in pairs, printing each
+    latch's clock edge and time to decide in the third cycle."""
+    load = preamp_load(root)
     period = 40e-9
     cycles = 3
     stop = period * (cycles + 1)
@@ -389,15 +399,20 @@ def latch_deck(header, root, output_cm, step):
     lines += spice.header_lines(header)
     lines += [f".include {os.path.abspath(os.path.join(root, 'spice', 'daylight_sar.sp'))}",
               "vdda vdda 0 {vdd}",
-              "vclkin clkin 0 pulse(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)",
-              "xclkbuf clkin clk_a vdda 0 bufweak", "xlclk clk_a vdda latch_clkb vdda 0 nand2"]
+              "vclkin clkin 0 pulse(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)"]
+    # Each latch has its own clock path and equaliser drive, as in the decision deck, so
+    # that the edge is the same. Ten inverters on one nand put it 0.27 to 0.35 ns late, and
+    # at ff_hot the decision deck's latch noise then began after the latch had decided.
     for k, level in enumerate(LATCH_LEVELS):
         difference = level * step
-        lines += [f"xlclkinv{k} latch_clkb latch_clk{k} vdda 0 invstrong",
+        lines += [f"xclkbuf{k} clkin clk_a{k} vdda 0 bufweak",
+                  f"xlclk{k} clk_a{k} vdda latch_clkb{k} vdda 0 nand2",
+                  f"xeqdrive{k} clk_a{k} 0 done{k} eq{k} vdda 0 eqdrive",
+                  f"xlclkinv{k} latch_clkb{k} latch_clk{k} vdda 0 invstrong",
                   f"vsp{k} sp{k} 0 {output_cm + difference / 2:.6f}",
                   f"vsn{k} sn{k} 0 {output_cm - difference / 2:.6f}",
                   f"rsp{k} sp{k} inp{k} 1k", f"rsn{k} sn{k} inn{k} 1k",
-                  f"csp{k} inp{k} 0 0.6p", f"csn{k} inn{k} 0 0.6p",
+                  f"xcsp{k} inp{k} 0 {load}", f"xcsn{k} inn{k} 0 {load}",
                   f"xlat{k} inp{k} inn{k} latch_clk{k} q{k} qb{k} done{k} vdda 0 latch",
                   f"cq{k} q{k} 0 5f"]
     lines.append(".save v(vdda) " + " ".join(f"v(q{k}) v(done{k}) v(latch_clk{k})"
