@@ -3,16 +3,17 @@
 .subckt latch INP INN CLK Q QB DONE VDDA VSSA
 
 * clocked tail
-* 8/0.15: as wide as one input device, so the pair keeps most of the headroom
-xm0 tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16/0.15: as wide as one input device, so the pair keeps most of the headroom
+xm0 tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair
-* 8/0.15: the inputs sit near 0.65 V at ss_cold, so the pair must be wide to conduct.
-* Twice the first 4/0.15 halves the pair's noise density at the start of evaluation
-* (model characterisation at tt and ff_hot) and resolves 0.4 mV in 3.24 ns at ss_cold
-* against 6.89 ns, for 0.8 uW more at tt (schematic, comparator bench).
-xm1 dp INP tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 dn INN tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16/0.15: the inputs sit near 0.65 V at ss_cold, so the pair must be wide to conduct.
+* Each doubling from 4/0.15 halves the pair's noise density at the start of evaluation
+* (model characterisation), 2.93e-18 against 5.86e-18 V^2/Hz at ff_hot for 8/0.15.
+* With the present preamplifier 0.4 mV resolves in 2.64 ns at ss_cold (schematic,
+* comparator bench).
+xm1 dp INP tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2 dn INN tail VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cross-coupled pair, xp falls when INP wins
 * 0.84/0.15: about 5 fF a node, regenerates in tens of ps
