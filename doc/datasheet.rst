@@ -51,7 +51,7 @@ Block diagram
      - Holds the preamplifier input at VTH while TOP samples, and joins it to TOP about
        2 ns after the sampler opens
    * - preamp, latch
-     - Diode-loaded NMOS preamplifier (gain about 9.4, 30 uA) and a StrongARM latch
+     - Diode-loaded NMOS preamplifier (gain about 15, 30 uA) and a StrongARM latch
        whose DONE output starts the preamplifier's equaliser once it has decided
    * - bias
      - Cascode NMOS mirror fed by IBIAS
@@ -226,8 +226,8 @@ Timing
    * - c24
      - Spare, or c0 of the next row
 
-CLK to the logic's outputs, routed, with a 5 % derate: 2.87 ns at the slow Liberty,
-1.39 ns at typical and 0.94 ns at fast (doc/flow.rst). The channel benches use these
+CLK to the logic's outputs, routed, with a 5 % derate: 2.82 ns at the slow Liberty,
+1.38 ns at typical and 0.94 ns at fast (doc/flow.rst). The channel benches use these
 delays.
 
 Performance
@@ -255,6 +255,10 @@ fires at ss_cold.
 A lone plate's return to VCM takes 16.9 ns at ss_cold against the 5 ns budget of the
 switches, while the reversed array's return, the one the row uses, takes 12.8 ns of the
 20 ns it is given (refsw and vcm_return benches, schematic).
+
+The comparator's decision noise is 109.3, 101.3 and 125.5 uV at tt, ss_cold and ff_hot
+(model characterisation, schematic). Both conversions' decisions reach the result, so
+SNDR falls short of the 59 dB stretch, which would need about 84 uV a decision at ff_hot.
 
 Curves
 ------

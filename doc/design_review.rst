@@ -415,8 +415,8 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
      - Row comparator_decision_noise, run 3b787ff: 108.2, 120.4 and 121.7 uV at tt,
        ss_cold and ff_hot against 140 (S-curve 98.3, 112.1 and 112.1 uV before the
        flicker part). sndr reads 57.23, 56.87 and 56.76 dB, against 57.65, 57.61 and
-       57.48 dB with the preamplifier's .noise alone in run ab00ad4. The
-       options toward 100 uV are below the table.
+       57.48 dB with the preamplifier's .noise alone in run ab00ad4. These figures
+       read the latch's noise at a late edge, below the table.
    * - T3
      - minor
      - comparator_memory and comparator_recovery read exactly their 400 uV limit, the
@@ -446,7 +446,7 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
      - serious (stretch)
      - sndr_stretch reads 57.5 to 57.8 dB, and two quantisations cap it at 58.46 dB.
      - An eleventh decision of conversion 1 on a half-unit plate.
-     - Not built yet.
+     - Built, below (Eleventh decision). Run RUNID: SNDRS dB, still short of 59 dB.
    * - E3
      - serious
      - Compact switches alone leave about 140 to 167 CPU-minutes, and a ten-row channel
@@ -465,19 +465,87 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
      - logic and reset benches (failures 0 of 602 conversions, reset_value_errors 0,
        unknown_outputs 0), the RTL testbench, and channel35's first row at every corner.
 
-The latch's share of the decision noise, taken as the S-curve's thermal part less the
-preamplifier's own (55.7, 47.5 and 66.7 uV at tt, ss_cold and ff_hot in development runs
-of the characterisation), is about 81 uV at tt, 102 uV at ss_cold and 90 uV at ff_hot.
-For the 100 uV that the 59 dB stretch row needs, by hand from these figures: twice the
-preamplifier's gain at the latch's edge would halve that share and give about 82 uV at
-ss_cold with the flicker part; an input pair of twice the width in the latch would lower
-it by about the square root of two, about 97 uV at ss_cold, for more kickback onto the
-preamplifier and more clock load; an equaliser released earlier, once the plate has
-settled, raises the gain at the edge toward the preamplifier's 9.4, which the review's
-channel run at ss_cold found at about 2.9. None of them is built.
+The figures of T2 came from a latch edge that the characterisation read about 0.3 ns
+late, so that at tt and ff_hot the latch's noise was not counted (failure note
+decision_noise_latch_edge). With the edge mended, the design of T2 reads 157.9, 123.0 and
+178.9 uV, and the row is taken up again below (Eleventh decision).
 
 Item 6 of that review, figures without a named run, is mended in signoff/pending and in
 the README, whose table ``make results`` writes from the clean-clone run.
+
+Eleventh decision
+-----------------
+
+Conversion 1 now takes its MSB as known and ends on a half-unit plate (T6 and the plan's
+review E1, E2 and E5). The reset level sits above VTH, so the logic requests the MSB
+plate's move to VREFN in the edge that opens the sampler, and the analog top holds the
+request back about 2 ns. Bits 8 to 0 are decided in c1 to c9 and the half unit in c10,
+and the reversal sets the half unit opposite its decision like the other plates. The
+half unit is a 2.74 um square on TOPL with its own plate line BH and a switch of the
+smallest size. The plan re-sized the bridge for it. The array instead keeps its bridge
+and shrinks the termination to a 1.35 um square, so that TOPL's total, and with it the
+carry at trim code 8, stays where it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - E1
+     - serious
+     - An eleventh decision in the spare cycle would put VALID 40 ns later, 1.0005 to
+       1.0019 us from the ROW_START pin.
+     - Conversion 1's MSB is not decided. Its plate goes to VREFN 2.1 to 2.8 ns after
+       the sampler opens (delay cell risedelay in the analog top, failure note
+       msb_step_delay), bits 8 to 0 take c1 to c9 and the half unit c10. VALID stays at
+       the falling edge of c23 and both windows stay 80 ns. A reset level below VTH, or
+       less than half an LSB above it, leaves every decision of conversion 1 at 0 and
+       reads 1023.
+     - Run cc55063: row_time 0.9605, 0.9619 and 0.9600 us at tt, ss_cold and ff_hot,
+       38 ns or more of margin; row_time_35mhz 0.686 to 0.688 us; below_vth_code 1023 and
+       first_row_after_reset 0.5, -1.5 and 2.5 LSB; channel msb_after_open_ns 2.36, 2.78
+       and 2.14. The RTL testbench (67 checks) and the logic bench (619 conversions) take
+       reset levels just above and below VTH and a residue on each side of the half
+       unit. The planted bug half_unit_not_reversed is caught by the logic bench.
+   * - E2
+     - serious
+     - Conversion 1's decision noise reaches the result as much as conversion 2's, so
+       the stretch needs about 0.10 mV a decision.
+     - The model draws the comparator's noise for every decision of both conversions,
+       the half unit's included, and its SNDR rows split the error into quantisation,
+       kT/C and the comparator's part (failure note sndr_stretch_decision_noise). The
+       latch's noise is now read at its own edge (failure note
+       decision_noise_latch_edge), and the comparator was made quieter in two steps
+       (failure notes decision_noise_latch_gain and decision_noise_pair_length).
+     - Run RUNID: sndr SNDRS dB at tt, ss_cold and ff_hot. sndr_stretch is unmet at
+       every corner. comparator_decision_noise reads CMPS uV, and 59 dB needs about
+       84 uV a decision at ff_hot with kT/C and the array as they are.
+   * - E5
+     - minor
+     - Restating the transfer as dV = (DCDS + 1/4) LSB would move the offset.
+     - The transfer stays dV = (DCDS + 1/2) LSB, since the carried residue is symmetric
+       about zero.
+     - Run cc55063: dark_level -0.5, 0.5 and -0.5 LSB; function 0.5, 2.5 and 4.5 LSB;
+       agreement 1, 1 and 0 LSB; the model's unit test of the transfer (test_model).
+
+The comparator's decision noise, read with the latch's noise at its own edge, was 157.9,
+123.0 and 178.9 uV at tt, ss_cold and ff_hot for the design of T2, against the row's 140
+uV. At ff_hot the preamplifier's own thermal noise over the 10.8 ns between the
+equaliser's release and the latch's edge is about 127 uV by hand, and the flicker part
+after the CDS cancellation about 50 uV, so the latch could add little. A lighter
+preamplifier load with an 8/0.15 latch pair gave 129.9, 114.8 and 149.1 uV. An input pair
+of 23/0.35 at the same gate area, whose thermal density is lower in the kit's model,
+loads that let the outputs integrate over the window (gain about 15), and a 16/0.15
+latch pair then gave CMPS uV in run RUNID, met at every corner. comparator_offset reads
+OFFS mV against 40 and preamp_loop_gain PLG against 1 in the same run.
+
+The array holds its carry with the half unit in run cc55063: carry_residue 0.055 LSB or
+less and 5 to 7 trim codes to spare, and the half unit's own step reads 0.486 to 0.511
+LSB (row half_unit, signoff/cdac.toml, extracted array). The first residue's narrower
+span also lowers the model's FPN from about 0.29 to 0.15 LSB in the mismatch samples.
 
 Mismatch
 --------

@@ -101,8 +101,11 @@ Characterisation
        thermal power within 30 %. The flicker part of the preamplifier's .noise is added
        in quadrature after weighting by (2 pi f T)^2 / (1 + (2 pi f T)^2), T = 520 ns,
        because the two conversions of a row cancel it. That weighting is an estimate, and
-       the latch's devices other than its input pair are left out. The figure is printed
-       as cmp_decision_noise_uv, row comparator_decision_noise.
+       the latch's devices other than its input pair are left out. The latch's noise is
+       drawn from its clock edge for about a third of its time to decide, both read from
+       a deck of ten latches, each with its own clock path as in the analog top and its
+       inputs behind the preamplifier's output capacitor. The figure is printed as
+       cmp_decision_noise_uv, row comparator_decision_noise.
    * - kT/C
      - kT over TOP's whole capacitance at 1.2 V while sampling, and over TOPL's
    * - References

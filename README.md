@@ -6,7 +6,9 @@ reset level and signal level and returns DCDS, the code of their difference. Pix
 noise and the comparator offset are cancelled inside the capacitor DAC by
 reference-reversal CDS: after the reset conversion every plate but the MSB's is set to
 the reference opposite its decision while the signal is sampled, and a second
-conversion of the top plate, complemented, gives reset minus signal. The analog blocks
+conversion of the top plate, complemented, gives reset minus signal. The reset
+conversion ends on a half-unit plate, so the part of its residue that reaches the result
+spans half an LSB. The analog blocks
 are hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, and the
 sequencer and SAR register are SystemVerilog.
 
@@ -14,7 +16,7 @@ sequencer and SAR register are SystemVerilog.
                  VREFP VCM VREFN                    TRIM[3:0]
                         |                               |
              +----------+-----------+           +-------+-------+
-             |  refsw x10 (B9..B0)  |<-UP,DN-+  |    trimsw     |
+             | refsw x11 (B9..B0,BH)|<-UP,DN-+  |    trimsw     |
              +----------+-----------+        |  +-------+-------+
                         |                    |          |
  VIN --[sampler]-- TOP =[cdac 5+5 split, bridge, trim bank]= TOPL --[sampler]-- VCM
@@ -64,14 +66,14 @@ Run: `make test` at commit 3b787ff.
 
 <!-- end of the generated table -->
 
-The model takes the comparator's noise a decision from a seeded transient of the
-preamplifier and latch in the analog top's timing (row comparator_decision_noise, 108 to
-122 uV over the corners), so sndr now carries the latch's share. The sampler is open in
-reset, so the boost capacitor charges and the first row after RST_N converts right
-(row first_row_after_reset). The planted faults boost_precharge_missing, trim_unit_on_top,
-reversal_skips_lsb and preamp_pair_minimum are caught. That run took 116.5 CPU-minutes and 24.8
-minutes on 8 cores (doc/runs/cpu.txt, a bench run each). What is still open is listed in
-signoff/pending, which CI prints.
+Conversion 1 ends on a half-unit plate, so the part of its residue carried into the
+result spans half an LSB. The 59 dB stretch row is still not reached: the comparator's
+noise enters from both conversions, 101.3 to 125.5 uV a decision over the corners (row
+comparator_decision_noise), and 59 dB would need about 84 uV at ff_hot
+(doc/design_review.rst). The planted faults boost_precharge_missing, trim_unit_on_top,
+reversal_skips_lsb, half_unit_not_reversed and preamp_pair_minimum are caught. That run
+took CPUMIN CPU-minutes and WALLMIN minutes on 8 cores (doc/runs/cpu.txt, a bench run
+each). What is still open is listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -144,14 +146,18 @@ which starts the row. The row time is taken from the ROW_START pin to VALID.
 sar_logic holds a 25-state row counter and the SAR register. The row starts at the
 rising CLK edge that samples ROW_START high (c0), which is honoured only from idle or in
 c24. The sampler, closed since the previous row's end, opens at the falling edge of c0.
-Conversion 1 decides one bit a cycle from c1 to c10, and each decision is captured at
-the falling edge and moves its plate at once. At the falling edge of c10 the plates take
-the reference opposite their decision (the MSB stays at VREFN), the sampler tracks VSIG
-and eq is asserted. The sampler opens at the falling edge of c12 (an 80 ns VSIG window),
+The reset level must sit above VTH, so conversion 1 takes its MSB as 1: the same edge
+requests the MSB plate's move to VREFN, which the analog top holds back about 2 ns so
+that the sampler is open first. Conversion 1 then decides bits 8 to 0 from c1 to c9 and
+the half unit in c10, one decision a cycle, each captured at the falling edge and
+moving its plate at once. At the falling edge of c10 the plates, the half unit's too,
+take the reference opposite their decision (the MSB stays at VREFN), the sampler tracks
+VSIG and eq is asserted. The sampler opens at the falling edge of c12 (an 80 ns VSIG window),
 the plates return to VCM at the rising edge of c13, and eq is released at its falling
 edge, a whole cycle before conversion 2 decides its MSB. Conversion 2 runs from c14 to
-c23, and at the falling edge of c23 DCDS takes the complement of D2, or 1023 when the
-MSB of D1 is 0, and VALID pulses for one cycle, 940 ns after c0. Back-to-back rows leave
+c23 with the half unit at VCM, and at the falling edge of c23 DCDS takes the complement
+of D2, or 1023 when conversion 1's nine bits and its half-unit decision are all 0 (a
+reset level below VTH, or less than half an LSB above it), and VALID pulses for one cycle, 940 ns after c0. Back-to-back rows leave
 an 80 ns VRST window. RST_N low opens the sampler so that its boost capacitor charges,
 returns the plates to VCM, holds the latch clock low and clears DCDS and VALID. After
 RST_N rises the sampler closes in the second cycle and the first ROW_START is taken at the
@@ -164,18 +170,20 @@ fourth rising CLK edge, so the first row also has an 80 ns VRST window.
 | sample | out | high | TOP tracks VIN, TOPL held at VCM |
 | eq | out | high | preamplifier outputs shorted |
 | up[9:0], dn[9:0] | out | high | plate to VREFP, plate to VREFN |
+| uph, dnh | out | high | half unit to VREFP, half unit to VREFN |
 | dcds[9:0], valid | out | valid high | result of the row |
 
-`make test-rtl` runs a testbench of the RTL around an ideal DAC and comparator: 31
-checks of codes, the row schedule, mid-row ROW_START and RST_N, and back-to-back rows.
+`make test-rtl` runs a testbench of the RTL around an ideal DAC and comparator: 67
+checks of codes, the row schedule, the half unit on each side of its decision, reset
+levels just above and below VTH, mid-row ROW_START and RST_N, and back-to-back rows.
 A failed check is printed and listed, and the run fails only when fewer checks ran than
-were planned. The logic bench of signoff (tests/logic, `make test-logic`) checks 577
+were planned. The logic bench of signoff (tests/logic, `make test-logic`) checks 619
 planned conversions around the ideal real-number model in Icarus and prints the failed
 ones as a figure, and its reset test counts outputs that are unknown after reset, at
 power-up and in mid-row. The logic is hardened by flow/harden (doc/flow.rst).
 
 In ngspice the RTL runs under Icarus through d_cosim, with bridges of 100 ps edges and
-the routed logic's worst clock-to-output delay: 1.39, 2.87 and 0.94 ns at tt, ss_cold
+the routed logic's worst clock-to-output delay: 1.376, 2.823 and 0.940 ns at tt, ss_cold
 and ff_hot, from flow/harden (spice/logic_delay.sp).
 The wrapper has one input vector and two output vectors (controls and code), because
 ngspice 45's Icarus interface mishandles a port wider than 32 bits. The analog top also
