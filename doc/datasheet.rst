@@ -186,7 +186,7 @@ reset. The first row then samples VRST for two cycles, as a row that follows ano
 
 The first row after reset converts as any other. At 35 MHz it reads 0.4 V below 1.25 V as
 512, 510 and 514 at tt, ss_cold and ff_hot against 511.5 (channel35, row
-first_row_after_reset, extracted array, clean-clone run of .ci/run at 3b787ff).
+first_row_after_reset, extracted array, clean-clone run of .ci/run at b374b5a).
 
 ROW_START may be held high through the reset. A ROW_START that is high only at the first
 three edges is ignored and not remembered. RST_N launched like ROW_START is taken in at

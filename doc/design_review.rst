@@ -446,7 +446,7 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
      - serious (stretch)
      - sndr_stretch reads 57.5 to 57.8 dB, and two quantisations cap it at 58.46 dB.
      - An eleventh decision of conversion 1 on a half-unit plate.
-     - Built, below (Eleventh decision). Run RUNID: SNDRS dB, still short of 59 dB.
+     - Built, below (Eleventh decision). Run b374b5a: 58.72, 58.66 and 58.19 dB, still short of 59 dB.
    * - E3
      - serious
      - Compact switches alone leave about 140 to 167 CPU-minutes, and a ten-row channel
@@ -504,7 +504,7 @@ carry at trim code 8, stays where it was.
        the falling edge of c23 and both windows stay 80 ns. A reset level below VTH, or
        less than half an LSB above it, leaves every decision of conversion 1 at 0 and
        reads 1023.
-     - Run cc55063: row_time 0.9605, 0.9619 and 0.9600 us at tt, ss_cold and ff_hot,
+     - Run b374b5a: row_time 0.9605, 0.9619 and 0.9600 us at tt, ss_cold and ff_hot,
        38 ns or more of margin; row_time_35mhz 0.686 to 0.688 us; below_vth_code 1023 and
        first_row_after_reset 0.5, -1.5 and 2.5 LSB; channel msb_after_open_ns 2.36, 2.78
        and 2.14. The RTL testbench (67 checks) and the logic bench (619 conversions) take
@@ -520,16 +520,16 @@ carry at trim code 8, stays where it was.
        latch's noise is now read at its own edge (failure note
        decision_noise_latch_edge), and the comparator was made quieter in two steps
        (failure notes decision_noise_latch_gain and decision_noise_pair_length).
-     - Run RUNID: sndr SNDRS dB at tt, ss_cold and ff_hot. sndr_stretch is unmet at
-       every corner. comparator_decision_noise reads CMPS uV, and 59 dB needs about
+     - Run b374b5a: sndr 58.72, 58.66 and 58.19 dB at tt, ss_cold and ff_hot. sndr_stretch is unmet at
+       every corner. comparator_decision_noise reads 109.3, 101.3 and 125.5 uV, and 59 dB needs about
        84 uV a decision at ff_hot with kT/C and the array as they are.
    * - E5
      - minor
      - Restating the transfer as dV = (DCDS + 1/4) LSB would move the offset.
      - The transfer stays dV = (DCDS + 1/2) LSB, since the carried residue is symmetric
        about zero.
-     - Run cc55063: dark_level -0.5, 0.5 and -0.5 LSB; function 0.5, 2.5 and 4.5 LSB;
-       agreement 1, 1 and 0 LSB; the model's unit test of the transfer (test_model).
+     - Run b374b5a: dark_level 0.5, 0.5 and 0.5 LSB; function 0.5, 2.5 and 4.5 LSB;
+       agreement 0, 0 and 1 LSB; the model's unit test of the transfer (test_model).
 
 The comparator's decision noise, read with the latch's noise at its own edge, was 157.9,
 123.0 and 178.9 uV at tt, ss_cold and ff_hot for the design of T2, against the row's 140
@@ -539,10 +539,11 @@ after the CDS cancellation about 50 uV, so the latch could add little. A lighter
 preamplifier load with an 8/0.15 latch pair gave 129.9, 114.8 and 149.1 uV. An input pair
 of 23/0.35 at the same gate area, whose thermal density is lower in the kit's model,
 loads that let the outputs integrate over the window (gain about 15), and a 16/0.15
-latch pair then gave CMPS uV in run RUNID, met at every corner. comparator_offset reads
-OFFS mV against 40 and preamp_loop_gain PLG against 1 in the same run.
+latch pair then gave 109.3, 101.3 and 125.5 uV in run b374b5a, met at every corner. comparator_offset reads
+36.28 and 21.6 mV in its two samples against 40, and preamp_loop_gain 0.785 or less
+against 1, in the same run.
 
-The array holds its carry with the half unit in run cc55063: carry_residue 0.055 LSB or
+The array holds its carry with the half unit in run b374b5a: carry_residue 0.055 LSB or
 less and 5 to 7 trim codes to spare, and the half unit's own step reads 0.486 to 0.511
 LSB (row half_unit, signoff/cdac.toml, extracted array). The first residue's narrower
 span also lowers the model's FPN from about 0.29 to 0.15 LSB in the mismatch samples.
@@ -586,3 +587,9 @@ refsw_break_before_make reads 0.319 ns at ff_hot_highrc, as at ff_hot. comparato
 reads 50 uV at every crossing. comparator_recovery reads 50 or 100 uV at three crossings
 and 400 uV at ff_hot_highrc, where 200 uV after 350 mV was decided wrong, so its margin is
 smallest there.
+
+They were run again with the half unit's switch in vcm_return and the comparator's new
+sizes (make crossings on b374b5a's circuits). Every row holds at every crossing but
+refsw_settling at ss_cold_lowrc, 12.97 ns as before. comparator_recovery still reads 400
+uV at ff_hot_highrc, its limit, and 50 or 100 uV elsewhere, and the preamplifier's gain
+reads 13.9 to 15.2 over the crossings.

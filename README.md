@@ -71,9 +71,9 @@ result spans half an LSB. The 59 dB stretch row is still not reached: the compar
 noise enters from both conversions, 101.3 to 125.5 uV a decision over the corners (row
 comparator_decision_noise), and 59 dB would need about 84 uV at ff_hot
 (doc/design_review.rst). The planted faults boost_precharge_missing, trim_unit_on_top,
-reversal_skips_lsb, half_unit_not_reversed and preamp_pair_minimum are caught. That run
-took CPUMIN CPU-minutes and WALLMIN minutes on 8 cores (doc/runs/cpu.txt, a bench run
-each). What is still open is listed in signoff/pending, which CI prints.
+reversal_skips_lsb, half_unit_not_reversed and preamp_pair_minimum are caught. The
+processor and wall minutes of that run, a bench run each, are in doc/runs/cpu.txt. What
+is still open is listed in signoff/pending, which CI prints.
 
 ## Use
 
