@@ -520,9 +520,10 @@ carry at trim code 8, stays where it was.
        latch's noise is now read at its own edge (failure note
        decision_noise_latch_edge), and the comparator was made quieter in two steps
        (failure notes decision_noise_latch_gain and decision_noise_pair_length).
-     - Run b374b5a: sndr 58.72, 58.66 and 58.19 dB at tt, ss_cold and ff_hot. sndr_stretch is unmet at
-       every corner. comparator_decision_noise reads 109.3, 101.3 and 125.5 uV, and 59 dB needs about
-       84 uV a decision at ff_hot with kT/C and the array as they are.
+     - Run b374b5a: sndr 58.72, 58.66 and 58.19 dB at tt, ss_cold and ff_hot.
+       sndr_stretch is unmet at every corner. comparator_decision_noise reads 109.3,
+       101.3 and 125.5 uV, and 59 dB needs about 84 uV a decision at ff_hot with kT/C
+       and the array as they are.
    * - E5
      - minor
      - Restating the transfer as dV = (DCDS + 1/4) LSB would move the offset.
@@ -539,14 +540,17 @@ after the CDS cancellation about 50 uV, so the latch could add little. A lighter
 preamplifier load with an 8/0.15 latch pair gave 129.9, 114.8 and 149.1 uV. An input pair
 of 23/0.35 at the same gate area, whose thermal density is lower in the kit's model,
 loads that let the outputs integrate over the window (gain about 15), and a 16/0.15
-latch pair then gave 109.3, 101.3 and 125.5 uV in run b374b5a, met at every corner. comparator_offset reads
-36.28 and 21.6 mV in its two samples against 40, and preamp_loop_gain 0.785 or less
-against 1, in the same run.
+latch pair then gave 109.3, 101.3 and 125.5 uV in run b374b5a, met at every corner.
+comparator_offset reads 36.28 and 21.6 mV in its two samples against 40, and
+preamp_loop_gain 0.785 or less against 1, in the same run.
 
 The array holds its carry with the half unit in run b374b5a: carry_residue 0.055 LSB or
 less and 5 to 7 trim codes to spare, and the half unit's own step reads 0.486 to 0.511
 LSB (row half_unit, signoff/cdac.toml, extracted array). The first residue's narrower
 span also lowers the model's FPN from about 0.29 to 0.15 LSB in the mismatch samples.
+``make convergence``, with the clean-clone run of b374b5a as the chosen settings, gives
+equal codes in every row of channel and channel35 at every corner
+(doc/runs/convergence.txt).
 
 Mismatch
 --------
@@ -554,16 +558,18 @@ Mismatch
 The channel_mismatch bench runs the whole channel at tt with three fixed-seed mismatch
 samples in CI (rows dark_level_mismatch and function_mismatch): dark at 1.1 V and 8 LSB
 below 1.4 V for the dark level, 0.75 V below 1.4 V and 0.1 V below 1.1 V for the
-transfer. In run 3b787ff it reads codes 0, 8, 960, 128 in the first sample and 0, 7,
-960, 128 in the other two, so dark_level is 0.5 and -0.5 LSB and function 0.5 LSB in
-each sample. The comparator_offset bench draws 24
-preamplifiers and 12 latches a sample in one deck, two samples at tt for the offset rows
-and at each corner for the loop gain. In run 3b787ff the offset, the preamplifier's plus
-the latch's over the preamplifier's gain, reads 35.4 and 26.4 mV for the mean plus six
-sigma against the 40 mV margin below VTH (the 60 mV above is wider), and at most 12.2 mV
-for one instance. The loop gain of the cross-coupled loads stays at 0.77 or less, so the
-preamplifier never latches. The first loads,
-1.8/0.15, read up to 42 mV (failure note comparator_offset).
+transfer. It also prints TOP against VTH at the end of conversion 1 of the dark row,
+where the offset and the array's mismatch show as an analog level. In run b374b5a it
+reads codes 0, 8, 960, 128 in the first and third samples and 0, 7, 960, 128 in the
+second, so dark_level is 0.5 and -0.5 LSB and function 0.5 LSB in each sample, and TOP
+reads 2.44, 0.98 and 0.01 mV. The comparator_offset bench draws 24 preamplifiers and 12
+latches a sample in one deck, two samples at tt for the offset rows and at each corner
+for the loop gain. In run b374b5a the offset, the preamplifier's plus the latch's over
+the preamplifier's gain, reads 36.28 and 21.6 mV for the mean plus six sigma against the
+40 mV margin below VTH (the 60 mV above is wider), and at most 15.58 mV for one
+instance. The loop gain of the cross-coupled loads stays at 0.785 or less, so the
+preamplifier never latches. The first loads, 1.8/0.15, read up to 42 mV (failure note
+comparator_offset).
 
 Crossings
 ---------
