@@ -550,7 +550,9 @@ LSB (row half_unit, signoff/cdac.toml, extracted array). The first residue's nar
 span also lowers the model's FPN from about 0.29 to 0.15 LSB in the mismatch samples.
 ``make convergence``, with the clean-clone run of b374b5a as the chosen settings, gives
 equal codes in every row of channel and channel35 at every corner
-(doc/runs/convergence.txt).
+(doc/runs/convergence.txt). The clean-clone ``time .ci/run`` of 774cf2d, with the same
+circuits, was green and took 125.5 CPU-minutes (user 123.9, system 1.6) and 28.9 minutes
+on 8 cores, no bench run over 12 minutes (doc/runs/cpu.txt).
 
 Mismatch
 --------
