@@ -51,6 +51,8 @@ let run_ok = 1
 * conversion gain from bit 8's step in c1 of row 0, an eighth of the array's swing
 let t_before = t_first + 59e-9
 let t_after = t_first + 78e-9
+let b8_before = 0
+let b8_after = 0
 meas tran top_before find v(xdut.top) at=$&t_before
 meas tran top_after find v(xdut.top) at=$&t_after
 meas tran b8_before find v(xdut.b8) at=$&t_before

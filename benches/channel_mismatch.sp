@@ -69,7 +69,12 @@ end
 * TOP against VTH at the end of conversion 1 of the dark row, where the comparator's
 * offset and the array's mismatch show in an analog level beside the codes
 let tconv1 = t_first + 419e-9
+let top_conv1 = -1
 meas tran top_conv1 find v(xdut.top) at=$&tconv1
+if top_conv1 < 0
+  echo "channel_mismatch: no TOP level at the end of conversion 1"
+  let run_ok = 0
+end
 let top_conv1_mv = (top_conv1 - v(vth)[0]) * 1e3
 
 * dark level, the signed worst of the dark row and the 8 LSB row less 7.5

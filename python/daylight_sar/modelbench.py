@@ -119,15 +119,20 @@ def sndr_budget(model_dir, column, trim_code, sndr_db, error_lsb, decision_noise
     """The error of the SNDR run split by the same rows run without noise and without the
     comparator's noise: quantisation with the array's and sampler's nonlinearity, kT/C,
     and the comparator's noise in both conversions, in LSB rms. Also the decision noise
-    that would reach target_db with the rest unchanged, or zero where the rest alone
-    misses it."""
+    that would reach target_db with the rest unchanged, zero where the rest alone misses
+    it, or NaN where the comparator's part reads zero."""
     _, quiet, _ = sndr(model_dir, column, trim_code, noise=False)
     _, sampled, _ = sndr(model_dir, column, trim_code, decision_noise=False)
     ktc = np.sqrt(max(sampled ** 2 - quiet ** 2, 0.0))
     comparator = np.sqrt(max(error_lsb ** 2 - sampled ** 2, 0.0))
     allowed = error_lsb * 10 ** ((sndr_db - target_db) / 20)
     room = allowed ** 2 - sampled ** 2
-    needed = decision_noise * np.sqrt(room) / comparator if room > 0 and comparator > 0 else 0.0
+    if comparator <= 0:
+        needed = float("nan")
+    elif room > 0:
+        needed = decision_noise * np.sqrt(room) / comparator
+    else:
+        needed = 0.0
     return {"quiet": quiet, "ktc": ktc, "comparator": comparator, "allowed": allowed,
             "needed_uv": needed * 1e6}
 
@@ -191,7 +196,10 @@ def main():
           f"{budget['quiet']:.3f}, kT/C {budget['ktc']:.3f}, comparator in both conversions "
           f"{budget['comparator']:.3f} (by difference of the same rows run without noise and "
           f"without the comparator's); {STRETCH_DB:.0f} dB allows {budget['allowed']:.3f}")
-    if budget["needed_uv"] > 0:
+    if np.isnan(budget["needed_uv"]):
+        print("model: the comparator's part reads zero, so no decision noise is derived "
+              f"for {STRETCH_DB:.0f} dB")
+    elif budget["needed_uv"] > 0:
         print(f"model: {STRETCH_DB:.0f} dB needs the decision noise at "
               f"{budget['needed_uv']:.1f} uV or less, the rest unchanged")
     else:
