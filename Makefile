@@ -114,13 +114,26 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-layout: build/gds/cdac.gds
+DRAWN := preamp latch bias sampler topswitch
+layout: build/gds/cdac.gds $(DRAWN:%=build/gds/%.gds)
 
 build/gds/cdac.gds: layout/cdac.py $(VENV)/.installed
 	$(VENV)/bin/python layout/cdac.py
 
-layout-figure: build/gds/cdac.gds
-	$(KLAYOUT_PYTHON) layout/plot_cdac.py
+# the comparator's and the sampler's blocks, placed by Magic's sky130 device procedures;
+# each script writes the GDS that GDS names
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds/magic/$*
+	rm -f $@
+	cd build/gds/magic/$* && GDS=$(abspath $@) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "$<: no GDS written" >&2; exit 1; }
+
+layout-figure: layout
+	$(KLAYOUT_PYTHON) layout/plot.py cdac $(DRAWN)
 
 # the datasheet's curves: a model run at tt with mismatch and the comparator at ss_cold
 # over its input, then the plots. A recorded run, not in CI.

@@ -22,8 +22,13 @@ comparator decision noise, preamplifier and latch in the analog top's timing at 
 .param latch_edge=20.51e-9
 .param latch_decide=0.305e-9
 .param input_step=122e-6
+.param input_offset=0
 .param cycles=1005
 .csparam cycles={cycles}
+* A run of 15 cycles stopped with "Timestep too small" at its last time point, where the
+* stop met the noise sources' 4 ns breakpoints, so short runs stop 1 ns earlier.
+.param stop_after=40e-9
+.csparam stop_after={stop_after}
 
 * trrandom holds each draw for a step, so its one-sided density is 2 sigma^2 step
 * sinc^2(pi f step). 4 ns keeps the droop under 2 % at the preamplifier's 16 MHz pole and
@@ -59,11 +64,13 @@ xlclk clk_a vdda latch_clkb vdda 0 nand2
 * falling edge as a plate would, through 1 kohm into the array. One cell taking the five
 * inputs in turn costs about two thirds of the CPU time a decision of ten cells side by
 * side, which take nearly as many time points a cycle as one. The waveform repeats from
-* 0.5 ns, so that its period is five cycles exactly.
-vtop topsrc 0 pwl(0 {vth+2*input_step}
-+ 0.5n {vth+2*input_step} 0.8n {vth-2*input_step} 40.5n {vth-2*input_step} 40.8n {vth-input_step}
-+ 80.5n {vth-input_step} 80.8n {vth} 120.5n {vth} 120.8n {vth+input_step}
-+ 160.5n {vth+input_step} 160.8n {vth+2*input_step} 200.5n {vth+2*input_step}) r=0.5n
+* 0.5 ns, so that its period is five cycles exactly. The steps are taken about VTH plus
+* input_offset, which the characterisation sets to the comparator's own threshold.
+.param centre={vth+input_offset}
+vtop topsrc 0 pwl(0 {centre+2*input_step}
++ 0.5n {centre+2*input_step} 0.8n {centre-2*input_step} 40.5n {centre-2*input_step} 40.8n {centre-input_step}
++ 80.5n {centre-input_step} 80.8n {centre} 120.5n {centre} 120.8n {centre+input_step}
++ 160.5n {centre+input_step} 160.8n {centre+2*input_step} 200.5n {centre+2*input_step}) r=0.5n
 rtop topsrc top 1k
 xdac top topl vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 0 0 0 0 cdac
 rtopl topl vcm 10meg
@@ -112,7 +119,7 @@ set num_threads=1
 option klu
 * the latch resolves sub-millivolt inputs only at a tight truncation tolerance
 option trtol=1
-let stop = 40e-9*cycles + 40e-9
+let stop = 40e-9*cycles + stop_after
 tran 20p $&stop 0 10n
 rusage all
 

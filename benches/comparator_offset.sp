@@ -41,10 +41,67 @@ xpre22 inp vth outp22 outn22 0 vbn vbc vdda 0 preamp
 xpre23 inp vth outp23 outn23 0 vbn vbc vdda 0 preamp
 xpre24 inp vth outp24 outn24 0 vbn vbc vdda 0 preamp
 
+* Loop gain from the ports, so that extracted netlists read it too: a small current into
+* OUTP in the first AC run and into OUTN in the second. The product of the two ratios of
+* far to near output is the loop gain, which reaches 1 exactly where the outputs latch.
+vinjp injp 0 dc 0 ac 1
+vinjn injn 0 dc 0 ac 0
+ginjp1 0 outp1 injp 0 1u
+ginjn1 0 outn1 injn 0 1u
+ginjp2 0 outp2 injp 0 1u
+ginjn2 0 outn2 injn 0 1u
+ginjp3 0 outp3 injp 0 1u
+ginjn3 0 outn3 injn 0 1u
+ginjp4 0 outp4 injp 0 1u
+ginjn4 0 outn4 injn 0 1u
+ginjp5 0 outp5 injp 0 1u
+ginjn5 0 outn5 injn 0 1u
+ginjp6 0 outp6 injp 0 1u
+ginjn6 0 outn6 injn 0 1u
+ginjp7 0 outp7 injp 0 1u
+ginjn7 0 outn7 injn 0 1u
+ginjp8 0 outp8 injp 0 1u
+ginjn8 0 outn8 injn 0 1u
+ginjp9 0 outp9 injp 0 1u
+ginjn9 0 outn9 injn 0 1u
+ginjp10 0 outp10 injp 0 1u
+ginjn10 0 outn10 injn 0 1u
+ginjp11 0 outp11 injp 0 1u
+ginjn11 0 outn11 injn 0 1u
+ginjp12 0 outp12 injp 0 1u
+ginjn12 0 outn12 injn 0 1u
+ginjp13 0 outp13 injp 0 1u
+ginjn13 0 outn13 injn 0 1u
+ginjp14 0 outp14 injp 0 1u
+ginjn14 0 outn14 injn 0 1u
+ginjp15 0 outp15 injp 0 1u
+ginjn15 0 outn15 injn 0 1u
+ginjp16 0 outp16 injp 0 1u
+ginjn16 0 outn16 injn 0 1u
+ginjp17 0 outp17 injp 0 1u
+ginjn17 0 outn17 injn 0 1u
+ginjp18 0 outp18 injp 0 1u
+ginjn18 0 outn18 injn 0 1u
+ginjp19 0 outp19 injp 0 1u
+ginjn19 0 outn19 injn 0 1u
+ginjp20 0 outp20 injp 0 1u
+ginjn20 0 outn20 injn 0 1u
+ginjp21 0 outp21 injp 0 1u
+ginjn21 0 outn21 injn 0 1u
+ginjp22 0 outp22 injp 0 1u
+ginjn22 0 outn22 injn 0 1u
+ginjp23 0 outp23 injp 0 1u
+ginjn23 0 outn23 injn 0 1u
+ginjp24 0 outp24 injp 0 1u
+ginjn24 0 outn24 injn 0 1u
+
 * Latches alone, each its own draw, fed a differential ramp of 6 mV a clock period about
-* the output level of the first preamplifier.
+* the output level of a balanced preamplifier. The ramping preamplifiers' own level rises
+* by up to 0.3 V away from balance, which at ff_hot moves the latch's threshold by tens
+* of millivolts and made its decisions turn more than once.
+xlevel vth vth outplevel outnlevel 0 vbn vbc vdda 0 preamp
 vramp ramp 0 pwl(0 -0.06 20n -0.06 820n 0.06)
-bcommon common 0 v=(v(outp1)+v(outn1))/2
+bcommon common 0 v=(v(outplevel)+v(outnlevel))/2
 blatchp lsrcp 0 v=v(common)+v(ramp)/2
 blatchn lsrcn 0 v=v(common)-v(ramp)/2
 rlatchp lsrcp linp 1k
@@ -74,80 +131,25 @@ let preamps = 24
 let latches = 12
 
 * loop gain of each cross-coupled load with both inputs at VTH
-op
+ac lin 1 1k 1k
+let side_n = vector(preamps)
+let k = 0
+while k < preamps
+  let n = k + 1
+  let side_n[k] = -real(v(outn$&n)/v(outp$&n))
+  let k = k + 1
+end
+set first_ac = $curplot
+alter vinjp acmag = 0
+alter vinjn acmag = 1
+ac lin 1 1k 1k
 let loop_gain = vector(preamps)
-let gn = @m.xpre1.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre1.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre1.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre1.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre1.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre1.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre1.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre1.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[0] = @m.xpre1.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre1.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre2.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre2.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre2.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre2.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre2.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre2.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre2.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre2.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[1] = @m.xpre2.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre2.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre3.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre3.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre3.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre3.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre3.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre3.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre3.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre3.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[2] = @m.xpre3.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre3.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre4.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre4.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre4.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre4.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre4.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre4.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre4.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre4.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[3] = @m.xpre4.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre4.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre5.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre5.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre5.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre5.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre5.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre5.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre5.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre5.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[4] = @m.xpre5.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre5.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre6.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre6.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre6.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre6.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre6.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre6.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre6.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre6.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[5] = @m.xpre6.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre6.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre7.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre7.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre7.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre7.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre7.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre7.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre7.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre7.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[6] = @m.xpre7.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre7.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre8.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre8.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre8.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre8.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre8.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre8.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre8.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre8.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[7] = @m.xpre8.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre8.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre9.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre9.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre9.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre9.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre9.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre9.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre9.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre9.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[8] = @m.xpre9.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre9.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre10.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre10.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre10.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre10.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre10.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre10.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre10.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre10.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[9] = @m.xpre10.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre10.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre11.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre11.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre11.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre11.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre11.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre11.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre11.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre11.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[10] = @m.xpre11.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre11.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre12.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre12.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre12.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre12.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre12.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre12.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre12.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre12.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[11] = @m.xpre12.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre12.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre13.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre13.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre13.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre13.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre13.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre13.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre13.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre13.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[12] = @m.xpre13.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre13.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre14.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre14.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre14.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre14.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre14.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre14.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre14.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre14.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[13] = @m.xpre14.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre14.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre15.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre15.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre15.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre15.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre15.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre15.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre15.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre15.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[14] = @m.xpre15.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre15.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre16.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre16.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre16.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre16.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre16.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre16.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre16.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre16.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[15] = @m.xpre16.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre16.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre17.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre17.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre17.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre17.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre17.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre17.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre17.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre17.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[16] = @m.xpre17.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre17.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre18.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre18.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre18.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre18.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre18.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre18.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre18.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre18.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[17] = @m.xpre18.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre18.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre19.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre19.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre19.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre19.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre19.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre19.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre19.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre19.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[18] = @m.xpre19.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre19.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre20.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre20.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre20.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre20.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre20.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre20.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre20.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre20.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[19] = @m.xpre20.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre20.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre21.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre21.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre21.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre21.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre21.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre21.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre21.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre21.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[20] = @m.xpre21.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre21.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre22.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre22.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre22.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre22.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre22.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre22.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre22.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre22.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[21] = @m.xpre22.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre22.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre23.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre23.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre23.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre23.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre23.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre23.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre23.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre23.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[22] = @m.xpre23.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre23.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
-let gn = @m.xpre24.xm3.msky130_fd_pr__pfet_01v8[gm] + @m.xpre24.xm3.msky130_fd_pr__pfet_01v8[gds] + @m.xpre24.xm5.msky130_fd_pr__pfet_01v8[gds] + @m.xpre24.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gp = @m.xpre24.xm4.msky130_fd_pr__pfet_01v8[gm] + @m.xpre24.xm4.msky130_fd_pr__pfet_01v8[gds] + @m.xpre24.xm6.msky130_fd_pr__pfet_01v8[gds] + @m.xpre24.xm2.msky130_fd_pr__nfet_01v8[gds]
-let loop_gain[23] = @m.xpre24.xm5.msky130_fd_pr__pfet_01v8[gm]*@m.xpre24.xm6.msky130_fd_pr__pfet_01v8[gm]/(gn*gp)
+let k = 0
+while k < preamps
+  let n = k + 1
+  let loop_gain[k] = {$first_ac}.side_n[k]*(-real(v(outp$&n)/v(outn$&n)))
+  let k = k + 1
+end
 let preamp_loop_gain_max = vecmax(loop_gain)
 set loop_gains = "$&loop_gain"
 set loop_gain_max = "$&preamp_loop_gain_max"

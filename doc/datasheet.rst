@@ -51,14 +51,69 @@ Block diagram
      - Holds the preamplifier input at VTH while TOP samples, and joins it to TOP about
        2 ns after the sampler opens
    * - preamp, latch
-     - Diode-loaded NMOS preamplifier (gain about 15, 30 uA) and a StrongARM latch
+     - Diode-loaded NMOS preamplifier (gain about 16, 30 uA) and a StrongARM latch
        whose DONE output starts the preamplifier's equaliser once it has decided
    * - bias
      - Cascode NMOS mirror fed by IBIAS
    * - sar_logic
      - CDS sequencer and SAR register, hardened with sky130_fd_sc_hd (doc/flow.rst)
 
+Layout
+------
+
+The DAC array, the sampler with the preamplifier's input switch, and the comparator's
+preamplifier, latch and bias are drawn. Each is one script in layout/ that places the kit's
+own devices (the array's MIM units in gdstk, the others through Magic's sky130 device
+procedures) and wires them by hand. Every drawn block passes the kit's KLayout DRC and
+Magic's full rules, and matches its schematic in LVS (signoff/cdac.toml,
+signoff/comparator.toml and signoff/sampler.toml). The benches simulate these blocks from
+their capacitance-only extraction. The reference switches, the trim switches and the
+analog top that joins the blocks are not drawn yet, so their wiring is not in any figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching and shielding
+   * - cdac
+     - 20.0 x 153.0
+     - Units in common centroid with dummy rows, bottom-plate tracks under the array
+   * - sampler
+     - 19.91 x 41.35
+     - Boosted NMOS devices in a p-well tied to the boost capacitor's bottom plate, over
+       deep n-well tied to VDDA; TOP on one short metal2 strap between the two switch drains
+   * - topswitch
+     - 19.54 x 28.21
+     - TOP to INP transmission gate at the TOP port, delay chain in mixed rows away from TOP
+   * - preamp
+     - 17.32 x 76.0
+     - Input pair A B B A with end dummies, loads mirrored about the pair's axis, the
+       equaliser on the axis, the output capacitors at equal distance above and below
+   * - latch
+     - 18.4 x 28.82
+     - Input pair, cross-coupled pairs and reset devices mirrored about one axis
+   * - bias
+     - 14.55 x 14.57
+     - Reference units side by side, decoupling capacitors above
+
 .. image:: figures/cdac_layout.png
+
+.. image:: figures/sampler_layout.png
+   :width: 30%
+
+.. image:: figures/topswitch_layout.png
+   :width: 30%
+
+.. image:: figures/latch_layout.png
+   :width: 30%
+
+.. image:: figures/preamp_layout.png
+
+.. image:: figures/bias_layout.png
+   :width: 25%
+
+The pictures are made by layout/plot.py (``make layout-figure``).
 
 Pins
 ----

@@ -77,27 +77,34 @@ Characterisation
      - Sampler, array, trim switches, open input switch and preamplifier, sampling 12
        levels from 0.3 to 1.45 V, TOP 10 ns after the opening less VIN, as a cubic
    * - Comparator offset
-     - Operating points of 64 preamplifiers with mismatch, at VTH and 1 mV above. The 256
-       columns draw from a normal distribution with their mean and sigma. The latch's
-       own offset is left out.
+     - The 256 columns draw from a normal distribution whose mean puts their threshold
+       at the comparator's threshold (below), with the sigma of the operating points of
+       64 preamplifiers with mismatch, at VTH and 1 mV above. The latch's own offset is
+       left out.
+   * - Comparator threshold
+     - The input at which the comparator without noise or mismatch flips, from short
+       runs of the decision deck (below) with steps of 1 mV, 0.25 mV and 62.5 uV, each
+       about the last one's result. It holds the preamplifier's static offset and the
+       part that the drawn blocks' unequal capacitances add only in a transient. The
+       search fails beyond about 18 mV
    * - Comparator memory m
      - The comparator as in the analog top, its equaliser driven by the latch's DONE and
        the falling-edge pulse, with TOP stepped through 1 kOhm into the array after the
        routed logic's clock-to-output delay at the corner and 0.5 ns for the switch
        driver: each of -350, -150, -47, 47, 150 and 350 mV followed by small inputs of the
-       other sign from 0.25 to 12 mV. m is the smallest that is decided its own way,
-       signed like the large input, linear between those points and zero at no input. The
-       deck runs with the kit's mismatch off, so that one draw's offset is not read as
-       memory, and at a truncation tolerance of 1, which resolves the latch as a run at
-       reltol 1e-4 does
+       other sign from 0.25 to 12 mV, all taken from VTH plus the comparator's
+       threshold. m is the smallest that is decided its own way, signed like the large
+       input, linear between those points and zero at no input. The deck runs with the
+       kit's mismatch off, so that one draw's offset is not read as memory, and at a
+       truncation tolerance of 1, which resolves the latch as a run at reltol 1e-4 does
    * - Comparator noise
      - The decision noise, one draw a decision in both conversions. One comparator of
        the analog top (benches/comparator_decision.sp: preamplifier, latch, equaliser
        drive and latch clock at 25 MHz, TOP through 1 kOhm into the array) decides 200
-       times at each of five inputs around VTH, with the thermal noise of the
-       preamplifier's pair and loads and of the latch's input pair as seeded trrandom
-       sources sized from their .noise at the corner, and a normal curve is fitted to
-       the fraction of ones. A check deck holds the preamplifier's sources to its .noise
+       times at each of five inputs around the comparator's threshold, with the thermal
+       noise of the preamplifier's pair and loads and of the latch's input pair as seeded
+       trrandom sources sized from their .noise at the corner, and a normal curve is
+       fitted to the fraction of ones. A check deck holds the preamplifier's sources to its .noise
        thermal power within 30 %. The flicker part of the preamplifier's .noise is added
        in quadrature after weighting by (2 pi f T)^2 / (1 + (2 pi f T)^2), T = 520 ns,
        because the two conversions of a row cancel it. That weighting is an estimate, and
@@ -114,6 +121,31 @@ Characterisation
 The model leaves out the settling of the plates and the sampler, which the channel bench
 shows to be complete (VSIG settling 0.0003 LSB at tt), and any memory beyond the last
 input.
+
+The noise sources are found by their terminals in the simulated netlist, not by device
+name, because an extracted view renumbers its devices, splits wide ones into fingers and
+adds dummies. The preamplifier's input pair is every nfet with its gate on INP or INN
+and its source or drain on OUTP or OUTN, its loads are the pfets between VDDA and one
+output, and the latch's input pair is every nfet in the latch with its gate on INP or
+INN. A device with its source and drain on one net, or with its gate on the supply that
+one of them sits on, is taken as a dummy and left out. The .noise parts of the fingers
+of one device are added as powers. In the latch deck each input is loaded by the MIM
+capacitors from its preamplifier output to VSSA and by that output's wiring
+capacitance, the part between OUTP and OUTN placed between the two inputs. The
+characterisation stops if a role has no device or the latch lacks the nets dp, dn, xp
+and xn that the sources deck holds.
+
+The threshold is found once at each corner and used three times. Every column's
+offset is centred on it, because unequal capacitances in a drawn comparator can move
+its threshold in a transient while its operating points show no offset. The memory deck
+takes its inputs about it, so that a static threshold is not read as memory after
+inputs of one sign. The noisy decision deck runs once, centred on the threshold rounded
+to a whole input step, and the S-curve's mean is reported from VTH. The agreement
+bench's characterisation finds the threshold as well.
+
+The decision-noise decks also run alone as a command bench (``scripts/model_bench
+decision``), which prints cmp_decision_noise_uv with its S-curve and flicker parts and
+the threshold (cmp_threshold_uv) at the corner that signoff gives.
 
 Measurements
 ------------

@@ -9,7 +9,7 @@ import pathlib
 import re
 import sys
 
-CONFIGS = ["daylight_sar", "cdac"]
+CONFIGS = ["daylight_sar", "cdac", "comparator", "sampler"]
 BENCH_LIMIT_MIN = 20
 CI_LIMIT_MIN = 160
 

@@ -12,20 +12,25 @@ xm1 OUTN INP tail VSSA sky130_fd_pr__nfet_01v8 w=23 l=0.35 ad=6.67 as=6.67 pd=46
 xm2 OUTP INN tail VSSA sky130_fd_pr__nfet_01v8 w=23 l=0.35 ad=6.67 as=6.67 pd=46.58 ps=46.58
 
 * diode loads
-* 2.8/0.2: the outputs sit near 0.65 V at ss_cold, where the latch input pair still
-* conducts. Longer loads cut their share of the offset but lower the outputs further.
-xm3 OUTN OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xm4 OUTP OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* 11.2/0.3 in four fingers: the loads set most of the offset, and six times the gate area
+* of the former 2.8/0.2 brought 6 sigma from 36.3 to 23.2 mV at worst on the schematic, and
+* to 18.3 mV on the extracted views (comparator_offset bench, two samples a corner). Keep
+* nf=4, so that the model takes the bin of the drawn 2.8 um fingers. As one wide finger,
+* or at 0.4 length, the loads take a higher threshold, and the outputs at VTH fall from
+* 0.66 V to between 0.55 and 0.62 V at ss_cold (schematic operating point). At 0.55 V the
+* latch gave no decision in the comparator bench.
+xm3 OUTN OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.2 l=0.3 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+xm4 OUTP OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.2 l=0.3 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 * cross-coupled loads
-* 2.4/0.2 against the 2.8/0.2 diodes: the same width in all, so the same level and load
-* noise, with a gain of 14 to 15 (comparator bench) and an output time constant near
-* 20 ns at ff_hot (the characterisation's sources deck). Within the 10.8 ns between the
-* equaliser's release and the latch's edge the outputs then integrate, which gives the
-* least noise for that window and more gain at the edge. The loop gain is at most 0.79
-* over the mismatch samples (comparator_offset bench, two samples a corner).
-xm5 OUTN OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.4 l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm6 OUTP OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.4 l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* 9.6/0.3 against the 11.2/0.3 diodes, in fingers of the same length: the same level and
+* load noise, with a gain of 15.9 to 16.3 (extracted views, comparator bench) and an output
+* time constant well beyond the 10.8 ns between the equaliser's release and the latch's
+* edge. Within that window the outputs integrate, which gives the least noise for it and
+* more gain at the edge. The loop gain is at most 0.84 on the schematic and 0.81 on the
+* extracted views over the mismatch samples (comparator_offset bench, two samples a corner).
+xm5 OUTN OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=9.6 l=0.3 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
+xm6 OUTP OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 w=9.6 l=0.3 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
 
 * tail, six units of the bias reference
 * 4/0.5 cascode and 1/2 mirror, as in the bias, 30 uA
@@ -58,8 +63,8 @@ xep OUTP eqb OUTN VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 * 14/14: about 400 fF a side. The outputs are equalised until 7 to 11 ns before the
 * latch's edge, so the preamplifier's own noise at the edge is set by that window more
 * than by this load, and a lighter load gives the latch more gain. A lighter load also
-* widens the noise band of preamp_noise, which reads 92.6 uV at ff_hot against 120
-* (schematic, comparator_noise bench).
+* widens the noise band of preamp_noise, which reads 84.4 uV at ff_hot against 120
+* (extracted views, comparator_noise bench).
 xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 

@@ -50,12 +50,6 @@ xmpgoff pgate samplel VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xmcas boost VDDA mid capb sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoff mid sampleb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated loads until drawn
-* wire on the boosted gate, the bottom plate and the p-well on capb, the n-well on capt
-cwboost boost VSSA 3f
-cwcapb capb VSSA 20f
-cwcapt capt VSSA 5f
-
 * input gate to TOP
 * The nmos devices on the boosted gate sit in a p-well over deep n-well tied to the bottom
 * plate, so gate to bulk never exceeds the capacitor's charge.

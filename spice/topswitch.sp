@@ -8,11 +8,11 @@
 * adds the same charge to both samples of a row, so the CDS difference drops it.
 
 * late copy of SAMPLE
-* 0.42/2: about 1 ns a stage, two stages, so the sampler is open before the preamplifier joins
-xd1p sd1 SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd1n sd1 SAMPLE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2p sd sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd2n sd sd1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/1.5 and 0.84/1.5: two slow stages, so the sampler is open before the preamplifier joins
+xd1p sd1 SAMPLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd1n sd1 SAMPLE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p sd sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2n sd sd1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * join, nor of SAMPLE and its late copy: off at once when SAMPLE rises, on late when it falls
 * 1/0.15 stacked pfets against 0.42/0.15 nfets

@@ -3,6 +3,7 @@ and netlist: the array's capacitances and the comparator offsets from many insta
 deck (one mismatch draw each), and from single instances the comparator noise, the
 sampler's injection and TOP's device charge against voltage."""
 
+import collections
 import os
 import re
 
@@ -39,6 +40,9 @@ LATCH_LEVELS = np.repeat(np.arange(-2, 3), 2)
 # the band where the check compares the preamplifier's transient output with its .noise
 CHECK_BAND = (2e6, 20e6)
 CHECK_MARGIN = 0.3
+CENTRE_STEPS = 1e-3 * 0.25 ** np.arange(3)
+CENTRE_CYCLES = 15
+CENTRE_SHIFTS = 4
 
 
 def bench_references(root="."):
@@ -66,12 +70,16 @@ def subckt_ports(text, name):
     return None
 
 
-def check_array_ports(netlist=None):
-    """Fails unless the simulated array's ports are the ones the decks are written for."""
+def netlist_text(netlist=None):
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not os.path.isfile(netlist):
         raise spice.SimulationError("SIGNOFF_NETLIST must be set to a file")
-    ports = subckt_ports(read_text(netlist), "cdac")
+    return read_text(netlist)
+
+
+def check_array_ports(netlist=None):
+    """Fails unless the simulated array's ports are the ones the decks are written for."""
+    ports = subckt_ports(netlist_text(netlist), "cdac")
     if ports != PORTS + ["vssa"]:
         raise spice.SimulationError(f"the netlist's cdac has ports {ports}, the decks are "
                                     f"written for {PORTS + ['vssa']}")
@@ -234,11 +242,8 @@ def plain_deck(root, path, header, params):
     """A bench deck for ngspice in workdir: the kit's library replaced by header and the
     sign-off netlist, the cells' own files dropped, other includes written in, the deck's
     supply left to the header and each .param in params set to its value."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist or not os.path.isfile(netlist):
-        raise spice.SimulationError("SIGNOFF_NETLIST must be set to a file")
     cells = {name.lower() for name in
-             re.findall(r"^\.subckt\s+(\S+)", read_text(netlist), re.M | re.I)}
+             re.findall(r"^\.subckt\s+(\S+)", netlist_text(), re.M | re.I)}
     missing = set(params)
 
     def expand(relative):
@@ -274,6 +279,115 @@ def plain_deck(root, path, header, params):
     if ".endc" not in text:
         raise ValueError(f"{path}: no control section")
     return text.replace(".endc", 'echo "characterisation done"\n.endc', 1) + "\n"
+
+
+Device = collections.namedtuple("Device", "name nodes model params value")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+SUPPLIES = ("vdda", "vssa")
+
+
+def spice_number(text):
+    match = re.match(r"^([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def subckt_devices(text, name):
+    """The devices of one subcircuit in a netlist, in lower case as ngspice names them:
+    subcircuit instances (the kit's transistors and capacitors), MOSFETs and capacitors.
+    Fails when the netlist has no such subcircuit."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = None
+    for line in lines:
+        fields = line.lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if devices is None:
+            if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name:
+                devices = []
+            continue
+        if fields[0] == ".ends":
+            return devices
+        positional = [f for f in fields if "=" not in f]
+        params = " ".join(fields[len(positional):])
+        if fields[0][0] == "x" and len(positional) >= 3:
+            devices.append(Device(fields[0], positional[1:-1], positional[-1], params, None))
+        elif fields[0][0] == "m" and len(positional) >= 6:
+            devices.append(Device(fields[0], positional[1:5], positional[5], params, None))
+        elif fields[0][0] == "c" and len(positional) >= 4:
+            devices.append(Device(fields[0], positional[1:3], "c", params,
+                                  spice_number(positional[3])))
+    raise spice.SimulationError(f"the netlist has no subcircuit {name}")
+
+
+def transistors(devices, polarity):
+    """The nfets or pfets that can conduct. A dummy has its source and drain on one net,
+    or its gate on the supply that one of them sits on."""
+    found = []
+    for device in devices:
+        if f"{polarity}fet" not in device.model or len(device.nodes) != 4:
+            continue
+        drain, gate, source, _ = device.nodes
+        if drain == source or (gate in SUPPLIES and gate in (drain, source)):
+            continue
+        found.append(device)
+    return found
+
+
+def comparator_devices(text):
+    """The instance names of each noise role in the preamplifier and the latch, found by
+    their terminals so that an extracted view with renumbered devices and fingers gives
+    the same roles as the schematic. Source and drain may come either way round."""
+    preamp = subckt_devices(text, "preamp")
+    latch = subckt_devices(text, "latch")
+    outputs = {"outp", "outn"}
+
+    def pick(devices, polarity, test):
+        return [d.name for d in transistors(devices, polarity)
+                if test(d.nodes[1], {d.nodes[0], d.nodes[2]})]
+
+    roles = {
+        "pair_inp": pick(preamp, "n", lambda g, c: g == "inp" and c & outputs),
+        "pair_inn": pick(preamp, "n", lambda g, c: g == "inn" and c & outputs),
+        "load_outn": pick(preamp, "p", lambda g, c: c == {"outn", "vdda"}),
+        "load_outp": pick(preamp, "p", lambda g, c: c == {"outp", "vdda"}),
+        "latch_inp": pick(latch, "n", lambda g, c: g == "inp"),
+        "latch_inn": pick(latch, "n", lambda g, c: g == "inn"),
+    }
+    for role, names in roles.items():
+        if not names:
+            raise spice.SimulationError(f"no device of the {role} role in the netlist")
+    nets = {n for d in latch for n in d.nodes}
+    missing = [n for n in ("dp", "dn", "xp", "xn") if n not in nets]
+    if missing:
+        raise spice.SimulationError(f"the netlist's latch has no net {', '.join(missing)}")
+    return roles
+
+
+def preamp_loads(text):
+    """For each preamplifier output, the instance tails of its MIM devices to VSSA and its
+    wiring capacitance to ground (F), and the wiring capacitance between the outputs."""
+    devices = subckt_devices(text, "preamp")
+    loads = {}
+    for output, other in (("outp", "outn"), ("outn", "outp")):
+        mims = [f"{d.model} {d.params}".strip() for d in devices
+                if "cap_mim" in d.model and d.nodes == [output, "vssa"]]
+        if not mims:
+            raise spice.SimulationError(f"no MIM capacitor from {output} to vssa in the "
+                                        f"netlist's preamp")
+        wiring = sum(d.value for d in devices if d.model == "c" and output in d.nodes
+                     and other not in d.nodes and d.nodes[0] != d.nodes[1])
+        loads[output] = (mims, wiring)
+    loads["between"] = sum(d.value for d in devices
+                           if d.model == "c" and set(d.nodes) == {"outp", "outn"})
+    return loads
 
 
 def sources_deck(header):
@@ -327,9 +441,15 @@ def _device(vectors, instance, device, part):
     return np.real(vectors[names[0]])
 
 
-def decision_sources(workdir):
+def _role_power(vectors, instance, names, part="id"):
+    """The summed squared contributions of every finger of one role (V^2/Hz)."""
+    return sum(_device(vectors, instance, name, part) ** 2 for name in names)
+
+
+def decision_sources(workdir, roles):
     """Thermal densities for the decision deck's sources, from each device's own .noise
-    part at its operating point, and the flicker part of the preamplifier's .noise."""
+    part at its operating point, and the flicker part of the preamplifier's .noise. roles
+    names the devices of each part, as comparator_devices finds them."""
     frequency, gain = _transfer(workdir, "sources_gain.raw", "v(noutp)", "v(noutn)")
     _, load = _transfer(workdir, "sources_load.raw", "v(noutp)", "v(noutn)")
     plot = spice.read_raw(os.path.join(workdir, "sources_noise.raw"))
@@ -340,11 +460,10 @@ def decision_sources(workdir):
 
     # flat thermal part, read where the outputs' pole has not yet set in
     band = (frequency >= 1e3) & (frequency <= 1e5)
-    pair = [np.mean(_device(vectors, "xpn", d, "id")[band] ** 2 / np.abs(gain[band]) ** 2)
-            for d in ("xm1", "xm2")]
-    loads = [np.mean((_device(vectors, "xpn", a, "id")[band] ** 2
-                      + _device(vectors, "xpn", b, "id")[band] ** 2) / np.abs(load[band]) ** 2)
-             for a, b in (("xm3", "xm5"), ("xm4", "xm6"))]
+    pair = [np.mean(_role_power(vectors, "xpn", roles[r])[band] / np.abs(gain[band]) ** 2)
+            for r in ("pair_inp", "pair_inn")]
+    loads = [np.mean(_role_power(vectors, "xpn", roles[r])[band] / np.abs(load[band]) ** 2)
+             for r in ("load_outn", "load_outp")]
     flicker = np.zeros_like(frequency)
     for name in vectors:
         if name.lower().endswith(".1overf") and re.match(r"onoise\.m\.(xpn|xln|xbias)\.", name.lower()):
@@ -355,8 +474,8 @@ def decision_sources(workdir):
     _, latch_gain = _transfer(workdir, "sources_latch.raw", "v(xls.dp)", "v(xls.dn)")
     plot = spice.read_raw(os.path.join(workdir, "sources_latch_noise.raw"))
     latch_vectors = next(v for k, v in plot.items() if "noise" in k.lower())[0]
-    latch_pair = [float(_device(latch_vectors, "xls", d, "id")[0] ** 2 / np.abs(latch_gain[0]) ** 2)
-                  for d in ("xm1", "xm2")]
+    latch_pair = [float(_role_power(latch_vectors, "xls", roles[r])[0] / np.abs(latch_gain[0]) ** 2)
+                  for r in ("latch_inp", "latch_inn")]
 
     weight = (2 * np.pi * frequency * CDS_INTERVAL) ** 2
     weight = weight / (1 + weight)
@@ -378,20 +497,10 @@ def decision_sources(workdir):
     }
 
 
-def preamp_load(root):
-    """The instance line of the preamplifier's output capacitor on OUTP, from its netlist."""
-    text = read_text(os.path.join(root, "spice", "preamp.sp"))
-    match = re.search(r"^xcp OUTP VSSA (sky130_fd_pr__cap_mim_m3_1 .*)$", text, re.M)
-    if not match:
-        raise spice.SimulationError("no output capacitor xcp on OUTP in spice/preamp.sp")
-    return match.group(1).strip()
-
-
-def latch_deck(header, root, output_cm, step):
+def latch_deck(header, root, output_cm, step, loads):
     """Ten latches alone in the analog top's clock timing, each input at the preamplifier's
-    output level and behind its output capacitor, at -2 to 2 steps in pairs, printing each
-    latch's clock edge and time to decide in the third cycle."""
-    load = preamp_load(root)
+    output level and behind that output's capacitors from preamp_loads, at -2 to 2 steps in
+    pairs, printing each latch's clock edge and time to decide in the third cycle."""
     period = 40e-9
     cycles = 3
     stop = period * (cycles + 1)
@@ -411,9 +520,17 @@ def latch_deck(header, root, output_cm, step):
                   f"xlclkinv{k} latch_clkb{k} latch_clk{k} vdda 0 invstrong",
                   f"vsp{k} sp{k} 0 {output_cm + difference / 2:.6f}",
                   f"vsn{k} sn{k} 0 {output_cm - difference / 2:.6f}",
-                  f"rsp{k} sp{k} inp{k} 1k", f"rsn{k} sn{k} inn{k} 1k",
-                  f"xcsp{k} inp{k} 0 {load}", f"xcsn{k} inn{k} 0 {load}",
-                  f"xlat{k} inp{k} inn{k} latch_clk{k} q{k} qb{k} done{k} vdda 0 latch",
+                  f"rsp{k} sp{k} inp{k} 1k", f"rsn{k} sn{k} inn{k} 1k"]
+        # the preamplifier's wiring on its outputs loads the latch as its MIM does
+        for side, output in (("p", "outp"), ("n", "outn")):
+            mims, wiring = loads[output]
+            lines += [f"xcs{side}{k}" + (f"_{j}" if j else "") + f" in{side}{k} 0 {mim}"
+                      for j, mim in enumerate(mims)]
+            if wiring > 0:
+                lines.append(f"cws{side}{k} in{side}{k} 0 {wiring:.6e}")
+        if loads["between"] > 0:
+            lines.append(f"cwb{k} inp{k} inn{k} {loads['between']:.6e}")
+        lines += [f"xlat{k} inp{k} inn{k} latch_clk{k} q{k} qb{k} done{k} vdda 0 latch",
                   f"cq{k} q{k} 0 5f"]
     lines.append(".save v(vdda) " + " ".join(f"v(q{k}) v(done{k}) v(latch_clk{k})"
                                              for k in range(LATCH_LEVELS.size)))
@@ -548,18 +665,36 @@ def check_spectrum(workdir, sources):
     return float(np.sum(density[inside]) / np.sum(expected))
 
 
-def decision_noise(workdir, root):
-    """The comparator's decision noise referred to TOP: preamplifier and latch in the analog
-    top's timing with their thermal noise as seeded sources, read as an S-curve, and the
-    flicker part of .noise after the two conversions' cancellation added."""
-    started = spice.cpu_seconds()
+def comparator_setup(workdir, root):
+    """The runs that the decision deck and the memory deck share: the noise sources and
+    the preamplifier's output level, the latch's edge and time to decide, and the
+    comparator's threshold without noise."""
+    cells = netlist_text()
+    roles = comparator_devices(cells)
+    loads = preamp_loads(cells)
     header = spice.nominal_header(workdir)
     text = spice.run(sources_deck(header), "sources", workdir)
     match = re.search(r"^output_cm (\S+)$", text, re.M)
     if not match:
         raise spice.SimulationError("preamplifier output level not printed")
     output_cm = float(match.group(1))
-    sources = decision_sources(workdir)
+
+    text = spice.run(latch_deck(header, root, output_cm, 1e-3, loads), "latch_time", workdir)
+    edge, decide = decision_times(text)
+    timing = {"latch_edge": edge, "latch_decide": decide}
+    return {"header": header, "roles": roles, "timing": timing,
+            "threshold": decision_threshold(root, header, timing, workdir)}
+
+
+def decision_noise(workdir, root, setup=None):
+    """The comparator's decision noise referred to TOP: preamplifier and latch in the analog
+    top's timing with their thermal noise as seeded sources, read as an S-curve about the
+    comparator's threshold, and the flicker part of .noise after the two conversions'
+    cancellation added. setup comes from comparator_setup in the same workdir."""
+    started = spice.cpu_seconds()
+    setup = setup or comparator_setup(workdir, root)
+    header = setup["header"]
+    sources = decision_sources(workdir, setup["roles"])
 
     spice.run(check_deck(header, sources["pair_density"], sources["load_density"]),
               "check", workdir)
@@ -569,22 +704,28 @@ def decision_noise(workdir, root):
                                     f"thermal power in {CHECK_BAND[0] / 1e6:.0f} to "
                                     f"{CHECK_BAND[1] / 1e6:.0f} MHz")
 
-    text = spice.run(latch_deck(header, root, output_cm, 1e-3), "latch_time", workdir)
-    edge, decide = decision_times(text)
+    edge = setup["timing"]["latch_edge"]
+    decide = setup["timing"]["latch_decide"]
     # the latch integrates for about a third of its time to decide, and the preamplifier's
     # gain at the latch's edge is between 3 and 9
     latch_guess = np.sqrt(3 * sources["latch_density"] / decide)
     predicted = np.hypot(sources["thermal_input"], latch_guess / 5)
     input_step = 1.25 * predicted
+    # The noiseless threshold is known to 31 uV and its input sequence differs from the
+    # noisy one, so the deck is centred on it only to the nearest whole step. A threshold
+    # within half a step of VTH then keeps the levels at VTH and whole steps from it.
+    centre = float(np.round(setup["threshold"] / input_step)) * input_step
     params = {"pair_density": sources["pair_density"], "load_density": sources["load_density"],
               "latch_density": sources["latch_density"], "latch_edge": edge,
-              "latch_decide": decide, "input_step": input_step}
+              "latch_decide": decide, "input_step": input_step, "input_offset": centre}
     text = spice.run(plain_deck(root, DECISION_DECK, header, params), "decision", workdir)
     ones, each = deck_decisions(text, workdir)
     mean, sigma = fit_s_curve(DECISION_LEVELS * input_step, ones, each)
+    mean += centre
     return {
         "decision_sigma": sigma,
         "decision_mean": mean,
+        "threshold": setup["threshold"],
         "decisions": int(each * DECISION_LEVELS.size),
         "input_step": input_step,
         "latch_density": sources["latch_density"],
@@ -598,6 +739,44 @@ def decision_noise(workdir, root):
         "noise": float(np.hypot(sigma, sources["flicker_cds"])),
         "cpu_seconds": spice.cpu_seconds() - started,
     }
+
+
+def decision_threshold(root, header, params, workdir):
+    """The input about VTH at which the decision deck's comparator flips without noise,
+    from short runs of that deck with steps of 1 mV, then a quarter and a sixteenth of
+    that, each round about the last one's threshold. Fails beyond CENTRE_SHIFTS moves of
+    the first round's span either way."""
+    quiet = dict(params, pair_density=0.0, load_density=0.0, latch_density=0.0,
+                 cycles=CENTRE_CYCLES, stop_after=39e-9)
+    centre = 0.0
+    for number, step in enumerate(CENTRE_STEPS):
+        for _ in range(CENTRE_SHIFTS + 1):
+            quiet.update(input_step=step, input_offset=centre)
+            text = spice.run(plain_deck(root, DECISION_DECK, header, quiet),
+                             f"threshold_{number}", workdir)
+            ones, each = deck_decisions(text, workdir)
+            high = float(np.sum(ones)) / each
+            if 0 < high < DECISION_LEVELS.size:
+                break
+            # every input decided one way: the span moves on by its width, keeping its
+            # last level
+            centre += np.ptp(DECISION_LEVELS) * step * (-1 if high else 1)
+        else:
+            raise spice.SimulationError("the comparator's threshold lies beyond "
+                                        f"{abs(centre) * 1e3:.1f} mV from VTH")
+        # levels decided high lie above the threshold
+        centre += (DECISION_LEVELS[-1] + 0.5 - high) * step
+    return centre
+
+
+def describe_decision(decision):
+    """One line on the decision noise and its parts, for a bench's log."""
+    return (f"decision noise {decision['decision_sigma'] * 1e6:.1f} uV from an S-curve of "
+            f"{decision['decisions']} decisions centred {decision['decision_mean'] * 1e6:.1f} uV "
+            f"from VTH (thermal noise of preamplifier and latch, seeded transient, source check "
+            f"{decision['check_ratio']:.3f}), flicker "
+            f"{decision['flicker_cds'] * 1e6:.1f} uV after the two conversions' cancellation "
+            f"(an estimate), {decision['noise'] * 1e6:.1f} uV a decision in the model")
 
 
 def plate_delay(root="."):
@@ -619,20 +798,21 @@ def plate_delay(root="."):
     return delays[key] + 0.5e-9
 
 
-def memory_deck(root, header=None, step_delay=0.5e-9):
+def memory_deck(root, header=None, step_delay=0.5e-9, threshold=0.0):
     """The comparator as in the analog top, TOP stepped through 1 kOhm into the array
     step_delay after each falling edge: each large input is followed by a small one of the
-    other sign, from 0.25 to 12 mV. header replaces the sign-off header."""
+    other sign, from 0.25 to 12 mV, both taken from VTH plus the comparator's threshold.
+    header replaces the sign-off header."""
     inputs = []
     for previous in MEMORY_PREVIOUS:
         for step in MEMORY_STEPS:
             inputs += [previous, -np.sign(previous) * step]
-    points = [f"0 {VTH:.6f}"]
+    points = [f"0 {VTH + threshold:.6f}"]
     for i, value in enumerate(inputs):
         # the source holds the last level until step_delay after the falling edge, then
         # moves in 0.3 ns
         start = 40e-9 * (i + 1) + step_delay
-        level = VTH + value
+        level = VTH + threshold + value
         points.append(f"{start + 0.3e-9:.5e} {level:.6f} {start + 40e-9:.5e} {level:.6f}")
     stop = 40e-9 * (len(inputs) + 1) + 40e-9
     lines = ["model characterisation: comparator memory"]
@@ -761,15 +941,21 @@ def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
     instances = OFFSET_INSTANCES if mismatch else 1
     spice.run(offset_deck(instances), "offset", workdir)
     instance_offsets, preamp_gain = offsets(workdir, instances)
+
+    # The nominal comparator's threshold holds the preamplifier's static offset and what
+    # the drawn blocks' unequal capacitances add in a transient, so the columns' offsets
+    # are centred on it and the instances give only their spread.
+    setup = comparator_setup(workdir, root)
+    threshold = setup["threshold"]
     if mismatch:
         draw = np.random.default_rng(int(os.environ.get("SIGNOFF_SEED") or 1))
-        offset = draw.normal(instance_offsets.mean(), instance_offsets.std(ddof=1), columns)
+        offset = draw.normal(-threshold, instance_offsets.std(ddof=1), columns)
     else:
-        offset = instance_offsets
+        offset = np.full(columns, -threshold)
 
     # The memory deck's comparator has no mismatch: with one draw's offset the smallest
     # input decided its own way measures the offset too, which the columns already draw.
-    memory_text = spice.run(memory_deck(root, spice.nominal_header(workdir), plate_delay(root)),
+    memory_text = spice.run(memory_deck(root, setup["header"], plate_delay(root), threshold),
                             "memory", workdir)
     memory, memory_beyond = comparator_memory(memory_text, float(os.environ.get("SIGNOFF_VDD", "1.8")))
 
@@ -780,7 +966,7 @@ def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
         raise spice.SimulationError("preamplifier gain not printed")
     noise_total, noise_cds = comparator_noise(workdir, float(match.group(1)))
     grid, table, c_top = device_charge(workdir)
-    decision = decision_noise(workdir, root) if decision_noise_deck else None
+    decision = decision_noise(workdir, root, setup) if decision_noise_deck else None
     inputs, injection, injection_low = parse_injection(text, levels)
     # on the grid of the levels set, from the levels the column actually reached
     injection = np.interp(INJECTION_GRID, inputs, injection)
@@ -823,6 +1009,7 @@ def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
         "offset_instances": instances,
         "offset_sigma_mv": float(np.std(instance_offsets, ddof=1) * 1e3) if instances > 1 else 0.0,
         "offset_mean_mv": float(np.mean(instance_offsets) * 1e3),
+        "threshold_mv": threshold * 1e3,
         "cmp_noise_uv": noise_total * 1e6,
         "cmp_noise_cds_uv": noise_cds * 1e6,
         "ktc_top_uv": ktc_top * 1e6,

@@ -174,14 +174,12 @@ def main():
     print(f"model: comparator noise {figures['cmp_noise_uv']:.1f} uV from .noise, "
           f"{figures['cmp_noise_cds_uv']:.1f} uV a decision after the two conversions' "
           f"cancellation of slow noise (an estimate), not used")
-    print(f"model: decision noise {decision['decision_sigma'] * 1e6:.1f} uV from an S-curve of "
-          f"{decision['decisions']} decisions (thermal noise of preamplifier and latch, seeded "
-          f"transient, source check {decision['check_ratio']:.3f}), flicker "
-          f"{decision['flicker_cds'] * 1e6:.1f} uV after the two conversions' cancellation "
-          f"(an estimate), {decision['noise'] * 1e6:.1f} uV a decision in the model")
+    print(f"model: {characterise.describe_decision(decision)}")
     print(f"model: preamplifier offset mean {figures['offset_mean_mv']:.2f} mV, sigma "
           f"{figures['offset_sigma_mv']:.2f} mV over {figures['offset_instances']} instances; "
           f"the latch's own offset is left out")
+    print(f"model: comparator threshold {figures['threshold_mv']:.3f} mV from VTH without noise "
+          f"or mismatch, which centres every column's offset and the memory deck's inputs")
     print(f"model: kT/C on TOP {figures['ktc_top_uv']:.1f} uV a sample")
     print("model: comparator memory after -350, -150, -47, 47, 150, 350 mV: "
           + ", ".join(("at least " if beyond else "") + f"{x:.3f}"
