@@ -302,18 +302,22 @@ The comparator is equalised from the latch's decision until about 10 ns after th
 falling CLK edge (9.4 ns at ff_hot to 12.8 ns at ss_cold, the model bench's memory deck
 on the schematic), which covers the move and
 settling of the decided bit's plate. After an input of 350 mV it decides 0.1 mV of the
-other sign right at every corner and 0.05 mV at tt and ff_hot, and after 10 mV it decides
-0.05 mV, the smallest input tried (rows comparator_recovery and comparator_memory,
-schematic, TOP stepped through 1 kOhm after the routed logic's delay). The preamplifier then has 7.2 ns before the latch
-fires at ss_cold.
+other sign right at tt, 0.2 mV at ss_cold and 0.05 mV at ff_hot, and after 10 mV it
+decides 0.05 mV, the smallest input tried (rows comparator_recovery and
+comparator_memory, extracted comparator, TOP stepped through 1 kOhm after the routed
+logic's delay, clean-clone run of .ci/run at b55d44d). The preamplifier then has 7.2 ns
+before the latch fires at ss_cold. The drawn latch resolves 0.4 mV in 4.04 ns at ss_cold
+against 2.64 ns on its schematic, because its inner nodes carry about 6 fF of wiring
+each.
 
 A lone plate's return to VCM takes 16.9 ns at ss_cold against the 5 ns budget of the
 switches, while the reversed array's return, the one the row uses, takes 12.8 ns of the
 20 ns it is given (refsw and vcm_return benches, schematic).
 
-The comparator's decision noise is 109.3, 101.3 and 125.5 uV at tt, ss_cold and ff_hot
-(model characterisation, schematic). Both conversions' decisions reach the result, so
-SNDR falls short of the 59 dB stretch, which would need about 84 uV a decision at ff_hot.
+The comparator's decision noise is 105.3, 97.9 and 116.5 uV at tt, ss_cold and ff_hot
+(decision bench, extracted comparator, clean-clone run of .ci/run at b55d44d). Both
+conversions' decisions reach the result, so SNDR falls short of the 59 dB stretch, which
+would need about 88, 56 and 89 uV a decision at tt, ss_cold and ff_hot (model, same run).
 
 Curves
 ------

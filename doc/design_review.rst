@@ -7,9 +7,12 @@ landed channel was then reviewed block by block and run at the three corners (L1
 and the revised plan once more (P1 to P6). The work after the model was reviewed in turn
 (T1 to T6, with E3 and E4 of the plan that followed). Each table keeps the faults that could be
 shown, the fix taken and the run that covers it. Unless a row names another run, its
-figures come from one whole sign-off run of this tree (``make test``, which runs signoff
-on signoff/daylight_sar.toml and signoff/cdac.toml), with the channel benches on the
-extracted array and every other block on its schematic.
+figures come from one whole sign-off run of the tree it names (``make test``, which runs
+signoff on every configuration in signoff/). Up to the eleventh decision the channel
+benches simulated the extracted array and every other block its schematic. Since the
+comparator and the sampler were drawn, every bench simulates the array, the sampler, the
+input switch and the comparator from their extracted layouts, and the reference and trim
+switches from their schematics.
 
 Plan
 ----
@@ -553,6 +556,89 @@ equal codes in every row of channel and channel35 at every corner
 (doc/runs/convergence.txt). The clean-clone ``time .ci/run`` of 774cf2d, with the same
 circuits, was green and took 125.5 CPU-minutes (user 123.9, system 1.6) and 28.9 minutes
 on 8 cores, no bench run over 12 minutes (doc/runs/cpu.txt).
+
+Drawn comparator and sampler
+----------------------------
+
+The sampler with its input switch, and the comparator's preamplifier, latch and bias are
+drawn, each by one script in layout/ that places the kit's own devices through Magic's
+sky130 device procedures and wires them by hand. Each passes DRC and LVS in
+signoff/sampler.toml and signoff/comparator.toml, which judge the blocks' own rows on
+their extracted views, and every bench of signoff/daylight_sar.toml now simulates them
+from their layouts. The table gives what moved, from the schematic (clean-clone run of
+814bda5) to the extracted views (clean-clone run of b55d44d), at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Cause
+   * - comparator_offset, 6 sigma (mV)
+     - 36.28 and 21.6
+     - 17.70 and 17.52
+     - Loads enlarged for margin (failure note preamp_offset_margin), not the layout
+   * - comparator t_resolve (ns)
+     - 0.31, 2.64, 0.21
+     - 0.57, 4.04, 0.41
+     - About 6 fF of wiring on each of the latch's inner nodes
+   * - comparator_decision_noise (uV)
+     - 109.3, 101.3, 125.5
+     - 116.5 at worst in the decision bench; 114.6, 96.9, 124.0 in the model
+     - Within the S-curve's spread between seeds
+   * - preamp_gain
+     - 15.2, 15.2, 14.3
+     - 16.3, 15.9, 16.0
+     - The longer loads' lower output conductance
+   * - latch power at tt (uW)
+     - 5.45
+     - 7.20
+     - Wiring on the latch's inner nodes (pending row latch_power)
+   * - power at tt (uW)
+     - 89.22
+     - 93.24
+     - The latch
+   * - alpha
+     - 0.945, 0.949, 0.939
+     - 0.939, 0.944, 0.932
+     - The preamplifier input and the extracted wiring on TOP
+   * - sampler on-resistance (kOhm)
+     - 0.71, 0.74, 0.75
+     - 1.02, 1.15, 0.89
+     - About 15 fF of wiring on the boosted gate lowers the boost
+   * - sampler injection gain (%)
+     - 0.063, 0.061, 0.053
+     - 0.068, 0.080, 0.055
+     - The drawn switch's overlap and wiring
+   * - sampler load on TOP (fF)
+     - 1.45, 1.56, 1.32
+     - 2.47, 2.58, 2.35
+     - TOP's own strap between the two switch drains (failure note sampler_extracted_top_load)
+   * - topswitch join (ns)
+     - 3.21, 3.94, 2.77
+     - 2.61, 3.30, 2.20
+     - Delay stages shortened from 2 to 1.5 um after the drawn switch first read 5.19 ns
+       at ss_cold (failure note topswitch_extracted_join)
+
+The end-to-end gain of the channel reads 1.0012, 0.9988 and 1.0061 at tt, ss_cold and
+ff_hot in run b55d44d, so gain_ref was not set again. dark_level reads -0.5 LSB at every
+corner where the schematic read 0.5. Its dV of 8 LSB lies on the boundary between codes 7
+and 8 of dV = (DCDS + 1/2) LSB, so a fraction of an LSB decides it, and the agreement
+bench's model reads one code more than the transistors at all three of its inputs, which
+lie on code boundaries too (agreement 1, 1 and 1 against at most 1). The channel's
+vsig_error_lsb, TOP against VSIG 20.5 ns after the VSIG window's end at VRST 1.4 V and dV
+0.75 V (review row P2), now reads 16.2, 13.8 and 18.9 LSB where the schematics gave
+-2.11, -1.79 and -2.47. It moved with the drawn sampler and input switch (14.95 LSB at tt
+with only those two drawn). Its cause has not been traced yet. The same row reads 961,
+959 and 965 for 960 LSB at tt, ss_cold and ff_hot, and vsig_settle_lsb, the settling
+alone before the sampler opens, stays under 0.008 LSB.
+
+The model finds the comparator's threshold without noise once a corner and centres the
+memory deck and the columns' offsets on it (failure note
+model_memory_extracted_threshold). The first drawn latch had a 2 to 4 mV offset at its
+own inputs from unequal wiring, which the model read as memory, and the linearity rows
+failed until the latch was drawn mirrored (failure note latch_offset_routing).
 
 Mismatch
 --------

@@ -100,8 +100,9 @@ Characterisation
    * - Comparator noise
      - The decision noise, one draw a decision in both conversions. One comparator of
        the analog top (benches/comparator_decision.sp: preamplifier, latch, equaliser
-       drive and latch clock at 25 MHz, TOP through 1 kOhm into the array) decides 200
-       times at each of five inputs around the comparator's threshold, with the thermal
+       drive and latch clock at 25 MHz, TOP through 1 kOhm into the array) decides 100
+       times at each of five inputs around the comparator's threshold (40 times in a
+       mismatch sample), with the thermal
        noise of the preamplifier's pair and loads and of the latch's input pair as seeded
        trrandom sources sized from their .noise at the corner, and a normal curve is
        fitted to the fraction of ones. A check deck holds the preamplifier's sources to its .noise
@@ -145,7 +146,15 @@ bench's characterisation finds the threshold as well.
 
 The decision-noise decks also run alone as a command bench (``scripts/model_bench
 decision``), which prints cmp_decision_noise_uv with its S-curve and flicker parts and
-the threshold (cmp_threshold_uv) at the corner that signoff gives.
+the threshold (cmp_threshold_uv) at the corner that signoff gives. That bench judges the
+row comparator_decision_noise (signoff/comparator.toml) on 200 decisions at each of the
+five inputs. The model takes the figure only into its noisy conversions, so it runs the
+deck with 100 decisions at each input at a corner, where the sigma spreads by about 4 %
+between seeds instead of about 3 % (109.3, 115.1 and 112.6 uV in three samples at tt on
+the schematic) and moves sndr by less than 0.1 dB, and with 40 in a mismatch sample. There the
+deck's comparator is the same nominal one, and only fpn, linearity and missing codes,
+which the comparator's noise barely moves, are judged. The deck holds most of the
+model's CPU time, and it runs in nine of CI's bench runs.
 
 Measurements
 ------------

@@ -42,6 +42,10 @@ CHECK_BAND = (2e6, 20e6)
 CHECK_MARGIN = 0.3
 CENTRE_STEPS = 1e-3 * 0.25 ** np.arange(3)
 CENTRE_CYCLES = 15
+# decision deck cycles, five more than decisions (doc/model.rst gives the reasons)
+DECISION_CYCLES = 1005
+MODEL_DECISION_CYCLES = 505
+SAMPLE_DECISION_CYCLES = 205
 CENTRE_SHIFTS = 4
 
 
@@ -686,7 +690,7 @@ def comparator_setup(workdir, root):
             "threshold": decision_threshold(root, header, timing, workdir)}
 
 
-def decision_noise(workdir, root, setup=None):
+def decision_noise(workdir, root, setup=None, cycles=DECISION_CYCLES):
     """The comparator's decision noise referred to TOP: preamplifier and latch in the analog
     top's timing with their thermal noise as seeded sources, read as an S-curve about the
     comparator's threshold, and the flicker part of .noise after the two conversions'
@@ -717,7 +721,8 @@ def decision_noise(workdir, root, setup=None):
     centre = float(np.round(setup["threshold"] / input_step)) * input_step
     params = {"pair_density": sources["pair_density"], "load_density": sources["load_density"],
               "latch_density": sources["latch_density"], "latch_edge": edge,
-              "latch_decide": decide, "input_step": input_step, "input_offset": centre}
+              "latch_decide": decide, "input_step": input_step, "input_offset": centre,
+              "cycles": cycles}
     text = spice.run(plain_deck(root, DECISION_DECK, header, params), "decision", workdir)
     ones, each = deck_decisions(text, workdir)
     mean, sigma = fit_s_curve(DECISION_LEVELS * input_step, ones, each)
@@ -966,7 +971,8 @@ def characterise(workdir, root=".", mismatch=None, decision_noise_deck=False):
         raise spice.SimulationError("preamplifier gain not printed")
     noise_total, noise_cds = comparator_noise(workdir, float(match.group(1)))
     grid, table, c_top = device_charge(workdir)
-    decision = decision_noise(workdir, root, setup) if decision_noise_deck else None
+    cycles = SAMPLE_DECISION_CYCLES if mismatch else MODEL_DECISION_CYCLES
+    decision = decision_noise(workdir, root, setup, cycles) if decision_noise_deck else None
     inputs, injection, injection_low = parse_injection(text, levels)
     # on the grid of the levels set, from the levels the column actually reached
     injection = np.interp(INJECTION_GRID, inputs, injection)
