@@ -102,7 +102,7 @@ crossings: rtl layout
 	  $(SIGNOFF) sim crossings/daylight_sar.toml $(CROSSING_BENCHES) --corner $$corner -j 2 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
 	done; wait
-	{ echo "# made by make crossings: each block's shortest bench at the crossings, schematic"; \
+	{ echo "# made by make crossings: each block's shortest bench at the crossings, drawn blocks from their extracted layouts and the others from their schematics"; \
 	  for corner in $(CROSSINGS); do echo; echo "## $$corner"; \
 	    grep -E "^row |^[a-z_0-9]+ $$corner" build/crossings/$$corner.log; done; } \
 	  > doc/runs/crossings.txt

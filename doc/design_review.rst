@@ -634,6 +634,12 @@ with only those two drawn). Its cause has not been traced yet. The same row read
 959 and 965 for 960 LSB at tt, ss_cold and ff_hot, and vsig_settle_lsb, the settling
 alone before the sampler opens, stays under 0.008 LSB.
 
+The first clean-clone run with the drawn blocks took 210.9 CPU-minutes against CI's 160,
+because the decision-noise deck ran in twelve bench runs on an oversubscribed machine
+(failure note ci_budget_drawn_comparator). With the planted pair fault judged by the
+offset row, fewer decisions in the model's own deck and fewer cores for the drawn blocks'
+configurations, the run of 782da05 took 127.5 CPU-minutes and 27.4 minutes on 8 cores.
+
 The model finds the comparator's threshold without noise once a corner and centres the
 memory deck and the columns' offsets on it (failure note
 model_memory_extracted_threshold). The first drawn latch had a 2 to 4 mV offset at its
@@ -687,3 +693,11 @@ sizes (make crossings on b374b5a's circuits). Every row holds at every crossing 
 refsw_settling at ss_cold_lowrc, 12.97 ns as before. comparator_recovery still reads 400
 uV at ff_hot_highrc, its limit, and 50 or 100 uV elsewhere, and the preamplifier's gain
 reads 13.9 to 15.2 over the crossings.
+
+They were run again with the comparator, the sampler and the input switch drawn (make
+crossings on the circuits of 782da05, which take those blocks' extracted layouts and add
+the sampler's and input switch's benches and rows to crossings/daylight_sar.toml). Every
+row holds at every crossing but refsw_settling at ss_cold_lowrc, 12.97 ns as before.
+sampler_boost_voltage reads 1.936 V at ff_hot_highrc against 1.95, its smallest margin,
+comparator_recovery still reads 400 uV at ff_hot_highrc, its limit, and the
+preamplifier's gain reads 15.1 to 16.0.

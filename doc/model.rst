@@ -192,6 +192,8 @@ Measurements
 
 A run with mismatch converts 256 columns, about 4.4 million conversions. At the
 nominal corners every column is the same draw, so 16 columns are run. Under Verilator a
-conversion takes about 40 us on one core. A mismatch sample took 396 to 405 s of CPU
-time, and a nominal corner 277 to 316 s, of which the decision-noise deck took 242 s at
-ss_cold (``signoff sim`` of the model bench at each corner, three runs at once).
+conversion takes about 40 us on one core. On the extracted layouts a mismatch sample took
+322 to 334 s of CPU time and a nominal corner 271 to 300 s, of which the decision-noise
+deck took 162 to 176 s at the corners and 65 to 73 s in the samples, and the threshold
+search about 21 s (clean-clone run of .ci/run at 782da05). The decision bench took 315
+to 360 s a corner in the same run.
