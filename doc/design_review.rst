@@ -638,7 +638,15 @@ The first clean-clone run with the drawn blocks took 210.9 CPU-minutes against C
 because the decision-noise deck ran in twelve bench runs on an oversubscribed machine
 (failure note ci_budget_drawn_comparator). With the planted pair fault judged by the
 offset row, fewer decisions in the model's own deck and fewer cores for the drawn blocks'
-configurations, the run of 782da05 took 127.5 CPU-minutes and 27.4 minutes on 8 cores.
+configurations, the run of 782da05 took 127.5 CPU-minutes and 27.4 minutes on 8 cores,
+and the run of f4bee54, with a quarter of the cores for each drawn block's configuration
+and the offset rows at every corner, 129.1 CPU-minutes (user 127.2, system 1.9) and
+24.9 minutes while it shared the machine with ``make convergence`` for about 13 minutes,
+no bench run over 20 minutes (doc/runs/cpu.txt).
+
+``make convergence``, with the clean-clone run of 782da05 as the chosen settings, gives
+equal codes in every row of channel and channel35 at every corner on the drawn blocks
+(doc/runs/convergence.txt).
 
 The model finds the comparator's threshold without noise once a corner and centres the
 memory deck and the columns' offsets on it (failure note
