@@ -62,12 +62,16 @@ efd fd_src 0 fdcal 0 1
 rfd fd_src fd 100
 xpixel fd rowsel vin vpix iref 0 pixel_column
 
-* trim code 8, the bridge's centre
-vtrimhi trim_hi 0 {vddd}
-rtrim3 trim_hi trim3 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+* trim code 8, unless a bench that includes this file sets trim_code (plain_deck's params)
+.param trim_code=8
+vtrim3 trim3_src 0 {vddd*floor(trim_code/8)}
+vtrim2 trim2_src 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim1 trim1_src 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim0 trim0_src 0 {vddd*(trim_code-2*floor(trim_code/2))}
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
 
 xdut vdda 0 vddd 0 vin vrp vcm vrn vth ibias clk rst_n row_start trim3 trim2 trim1 trim0
 + dcds9 dcds8 dcds7 dcds6 dcds5 dcds4 dcds3 dcds2 dcds1 dcds0 valid daylight_sar

@@ -306,13 +306,15 @@ other sign right at tt, 0.2 mV at ss_cold and 0.05 mV at ff_hot, and after 10 mV
 decides 0.05 mV, the smallest input tried (rows comparator_recovery and
 comparator_memory, extracted comparator, TOP stepped through 1 kOhm after the routed
 logic's delay, clean-clone run of .ci/run at b55d44d). The preamplifier then has 7.2 ns
-before the latch fires at ss_cold. The drawn latch resolves 0.4 mV in 4.04 ns at ss_cold
+before the latch fires at ss_cold. The plates still at VCM follow every step of another
+plate on TOP and return through their low-threshold VCM pairs before that window, so the
+codes about a carry keep their width at ss_cold (rows carry_dnl_768 and carry_dnl_256). The drawn latch resolves 0.4 mV in 4.04 ns at ss_cold
 against 2.64 ns on its schematic, because its inner nodes carry about 6 fF of wiring
 each.
 
-A lone plate's return to VCM takes 16.9 ns at ss_cold against the 5 ns budget of the
-switches, while the reversed array's return, the one the row uses, takes 12.8 ns of the
-20 ns it is given (refsw and vcm_return benches, schematic).
+The slowest plate returns to VCM in 2.8 ns at ss_cold, and the reversed array in 2.3 ns
+of the 20 ns it is given (refsw and vcm_return benches, schematic reference switches,
+working tree on 1687666).
 
 The comparator's decision noise is 105.3, 97.9 and 116.5 uV at tt, ss_cold and ff_hot
 (decision bench, extracted comparator, clean-clone run of .ci/run at b55d44d). Both

@@ -467,6 +467,12 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
        width, 5 ns.
      - logic and reset benches (failures 0 of 602 conversions, reset_value_errors 0,
        unknown_outputs 0), the RTL testbench, and channel35's first row at every corner.
+   * - C1
+     - serious
+     - At ss_cold, plates held at VCM returned slowly after the MSB step, so code 767 read
+       1.75 LSB wide and 768 0.30 at trim code 6.
+     - Low-threshold VCM pairs in every reference switch.
+     - Rows carry_dnl_768 and carry_dnl_256 (ramp benches at ss_cold).
 
 The figures of T2 came from a latch edge that the characterisation read about 0.3 ns
 late, so that at tt and ff_hot the latch's noise was not counted (failure note

@@ -190,6 +190,12 @@ Measurements
        reach 59 dB with the rest unchanged
      - 3 x 4096 on one column
 
+The log also gives the DNL of codes 766 to 769 and 254 to 257 of column 0 without noise,
+at the ramp benches' reset level and trim code, on a 0.01 LSB grid, beside the transistor
+ramps (ramp_768 and ramp_256). The memory deck holds the plates on VCM sources, so a held
+plate's return after another plate's step is not in the model (pending row
+model_memory_switches), and at ss_cold only those ramps judge the two carries with it.
+
 A run with mismatch converts 256 columns, about 4.4 million conversions. At the
 nominal corners every column is the same draw, so 16 columns are run. Under Verilator a
 conversion takes about 40 us on one core. On the extracted layouts a mismatch sample took

@@ -19,6 +19,8 @@ SOURCES = {
     "channel": "transistors, extracted layouts",
     "channel35": "transistors, extracted layouts",
     "channel_mismatch": "transistors, extracted layouts",
+    "ramp_768": "transistors, extracted layouts",
+    "ramp_256": "transistors, extracted layouts",
     "vcm_return": "transistors, extracted array",
     "agreement": "model and transistors, extracted layouts",
     "cdac_carry": "extracted array",

@@ -55,11 +55,12 @@ xmmbufn mgate mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xmswp B pgate VREFP VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 6/0.15: 1.2 V of gate drive at VREFN, 3.6 ns at ss_cold
 xmswn B ngate VREFN VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 40/0.15 nfet and 16/0.15 pfet. VCM is in the dead band of the pair at ss_cold, where
-* the nfet carries the tail alone, so it is widened until the reversed array returns
-* in 12.8 ns there (vcm_return bench, schematic), 16.8 ns for the plate alone.
-xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 40/0.15 and 16/0.35 low-threshold pair: VCM sits in the dead band of a standard-threshold
+* pair at ss_cold (2.2 kohm for 40 um of nfet with 1 mV across it), and the plates held at
+* VCM returned too slowly after another plate's step. The low-threshold pair conducts
+* about eight times as much there, and the plate returns in 2.8 ns (refsw bench, schematic).
+xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends refsw
 
@@ -110,9 +111,9 @@ xmmbufn mgate mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * 10/0.15 and 3/0.15: 8 units at cap high in 4.4 and 3.6 ns at ss_cold
 xmswp B pgate VREFP VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmswn B ngate VREFN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 20/0.15 nfet and 8/0.15 pfet: half the 16-unit VCM pair
-xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20/0.15 and 8/0.35: half the 16-unit VCM pair, low threshold as there
+xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends refsw_mid
 
@@ -161,9 +162,9 @@ xmmbufn mgate mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xmswp B pgate VREFP VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/0.15: 3.6 ns at ss_cold
 xmswn B ngate VREFN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 6/0.15 and 3/0.15: twice the 16-unit path for each unit, because the 2-unit plate
-* held the reversed return back at ss_cold with half that
-xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6/0.15 and 3/0.35 low threshold: twice the 16-unit path for each unit, because the 2-unit
+* plate held the reversed return back at ss_cold with half that
+xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends refsw_small

@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from . import characterise, column_model, linearity, spice, trim
+from . import characterise, column_model, linearity, ramp, spice, trim
 
 LSB = 0.8 / 1024
 COLUMNS = 256
@@ -137,6 +137,25 @@ def sndr_budget(model_dir, column, trim_code, sndr_db, error_lsb, decision_noise
             "needed_uv": needed * 1e6}
 
 
+def carry_dnl(model_dir, trim_code, points_per_lsb=100):
+    """DNL of the codes about each of the transistor ramp's carries, column 0 without
+    noise, at the ramp's reset level and trim code, on a grid a fifth of the ramp's. A
+    carry whose codes reverse or that the grid does not span gives None."""
+    results = {}
+    for upper, codes in ramp.CARRIES.items():
+        dv = codes[0] - 2 + np.arange((len(codes) + 4) * points_per_lsb) / points_per_lsb
+        converted = column_model.convert(model_dir, 0, trim_code, ramp.VRST,
+                                         ramp.VRST - dv * LSB, noise=False)
+        edges = range(codes[0], codes[-1] + 2)
+        if np.any(np.diff(converted) < 0) or not all(
+                converted.min() < code <= converted.max() for code in edges):
+            results[upper] = None
+            continue
+        level = {code: dv[np.argmax(converted >= code)] for code in edges}
+        results[upper] = [level[code + 1] - level[code] - 1.0 for code in codes]
+    return results
+
+
 def main():
     workdir = os.environ.get("SIGNOFF_DIR")
     if not workdir or not os.path.isdir(workdir):
@@ -156,6 +175,7 @@ def main():
             ramp_linearity(model_dir, columns, chosen)
         noise = fpn(model_dir, columns)
         sndr_db, sndr_error, sndr_codes = sndr(model_dir, 0, int(chosen[0]))
+        carries = carry_dnl(model_dir, ramp.TRIM_CODE)
         decision = figures["decision"]
         budget = sndr_budget(model_dir, 0, int(chosen[0]), sndr_db, sndr_error,
                              decision["noise"])
@@ -190,6 +210,14 @@ def main():
           f"fpn {2 * FPN_ROWS}; sndr {SNDR_ROWS} on one column")
     print(f"model: worst DNL {column_yield.dnl_lsb.max():.3f} LSB, worst INL {column_yield.inl_lsb.max():.3f} LSB")
     print(f"model: fpn dark {noise['dark']:.3f} LSB, at 25 mV {noise['25mv']:.3f} LSB")
+    for upper, dnl in carries.items():
+        codes = ramp.CARRIES[upper]
+        where = f"model: column 0 without noise at trim code {ramp.TRIM_CODE}, codes {codes[0]} to {codes[-1]}"
+        if dnl is None:
+            print(f"{where}: the codes reverse or the grid does not span them")
+        else:
+            print(f"{where}: DNL " + ", ".join(f"{x:+.2f}" for x in dnl)
+                  + " LSB (as the ramp benches)")
     print(f"model: sndr error {sndr_error:.3f} LSB rms: quantisation and nonlinearity "
           f"{budget['quiet']:.3f}, kT/C {budget['ktc']:.3f}, comparator in both conversions "
           f"{budget['comparator']:.3f} (by difference of the same rows run without noise and "
