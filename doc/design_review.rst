@@ -470,7 +470,7 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
    * - C1
      - serious
      - At ss_cold, plates held at VCM returned slowly after the MSB step, so code 767 read
-       1.75 LSB wide and 768 0.30 at trim code 6.
+       1.90 LSB wide at trim code 9, DNL at the 0.9 limit before any mismatch.
      - Low-threshold VCM pairs in every reference switch.
      - Rows carry_dnl_768 and carry_dnl_256 (ramp benches at ss_cold).
 

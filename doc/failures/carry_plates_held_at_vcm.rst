@@ -11,8 +11,8 @@ preamplifier about 7 ns before the latch edge. The preamplifier integrated its l
 and decided bit 8 as if TOP were about one LSB higher.
 
 The ramp_768 bench shows it. Its code edges on a 0.05 LSB grid, whole channel at ss_cold,
-VRST 1.25 V, gave these DNL figures for codes 766 to 769 before the fix (working tree on
-1687666, 29 rows at trim code 6):
+VRST 1.25 V, gave these DNL figures for codes 766 to 769 (working tree on 1687666, schematic
+reference switches, 29 to 40 rows a run):
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +32,27 @@ VRST 1.25 V, gave these DNL figures for codes 766 to 769 before the fix (working
      - -0.25
      - +0.30
      - 0.00
+   * - 9, standard-threshold VCM pair
+     - -0.05
+     - +0.90
+     - -0.50
+     - -0.05
+   * - 9, low-threshold VCM pair (clean-clone run of d8f75ad)
+     - -0.05
+     - -0.10
+     - +0.50
+     - -0.05
 
 At trim code 6 the carry's own step of about -0.3 LSB hid part of the error, so the
-bench runs at code 9, which the model's trim search picks at ss_cold and where the two
-add. Four rows at trim code 8 gave code 767 from about 767.9 to 769.9 LSB, two LSB wide.
+bench runs at code 9, which the model's trim search picks at ss_cold. There a nominal
+column read +0.90 LSB, at the limit with nothing left for the array's mismatch. Four rows
+at trim code 8 gave code 767 from about 767.9 to 769.9 LSB, two LSB wide.
+
+In the same run of d8f75ad, codes 254 to 257 read 0.00, +0.05, +0.30 and 0.00 (ramp_256),
+and the model's column 0 without noise at trim code 9 gives -0.18 and +0.14 LSB for codes
+767 and 768, and +0.15 and -0.18 for 255 and 256 (model bench at ss_cold). The
+transistors' extra 0.2 to 0.35 LSB on codes 768 and 256 is the part of the return that
+the model does not hold.
 
 The linearity rows missed it because they are judged in the model, whose memory deck
 steps TOP from a source with the plates on VCM sources, and the channel benches never
