@@ -12,7 +12,7 @@ comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model synth flow test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure datasheet-figures results test clean
+.PHONY: all rtl model synth flow devices test-rtl test-python test-logic channel dark-vcm-high convergence crossings layout layout-figure datasheet-figures results test clean
 
 all: rtl layout
 
@@ -48,6 +48,12 @@ synth: $(RTL)
 # the logic through the stock OpenROAD flow, timed at slow and fast Liberty
 flow:
 	flow/harden
+
+# the specification's three kit devices, nfet_01v8, pfet_01v8 and cap_mim_m3_1, and no other
+# in the analog netlists and the layout scripts
+DEVICE_SOURCES := $(wildcard spice/*.sp) $(wildcard layout/*.tcl) $(wildcard layout/*.py)
+devices:
+	PYTHONPATH=python $(PYTHON) -m daylight_sar.devices $(DEVICE_SOURCES)
 
 test-rtl: build/rtl/sar_logic_tb.vvp
 	set -o pipefail; $(VVP) -n $< | tee build/rtl/sar_logic_tb.log
@@ -149,7 +155,7 @@ datasheet-figures: rtl model layout $(VENV)/.installed
 results:
 	$(PYTHON) scripts/results_table.py
 
-test: rtl model synth test-rtl test-python layout
+test: devices rtl model synth test-rtl test-python layout
 	./scripts/run_signoff $(CONFIGS)
 
 clean:

@@ -103,7 +103,8 @@ Recorded runs outside CI:
 | `time .ci/run`, then `python3 scripts/cpu_table.py USER SYS WALL` | the processor minutes of each bench run of that run, from the run logs, with the user, system and wall minutes that `time` printed | doc/runs/cpu.txt |
 | `make crossings` | each block's shortest bench at ss_hot, ff_hot_low, ss_cold_lowrc and ff_hot_highrc (crossings/daylight_sar.toml) | doc/runs/crossings.txt |
 
-`make test` builds the logic for ngspice's Icarus interface and the model for Verilator, checks the synthesis,
+`make test` first checks that the analog netlists of spice/ and the layout scripts name no
+kit device but nfet_01v8, pfet_01v8 and cap_mim_m3_1 (`make devices`). It then builds the logic for ngspice's Icarus interface and the model for Verilator, checks the synthesis,
 runs the logic testbench and the Python tests, draws the array, sampler and comparator, then runs `signoff
 run` on each configuration in signoff/ side by side and prints signoff/pending. The
 Python code uses gdstk, numpy, scipy and matplotlib from requirements.txt, installed
@@ -124,7 +125,7 @@ signoff/pending with its reason.
 | signoff/ | The configurations (daylight_sar for the channel and the model; cdac, comparator and sampler for the drawn blocks), the locked limits and the pending list |
 | layout/ | The DAC array in gdstk (cdac.py), the sampler, topswitch, preamp, latch and bias in Magic Tcl on the kit's device procedures (`make layout`), and the datasheet's pictures of them (plot.py, `make layout-figure`) |
 | crossings/ | The configuration that adds the crossing corners for `make crossings` |
-| python/ | The daylight_sar package: the trim search (trim.py) and the DNL and INL measurement (linearity.py), with their unittest tests (`make test-python`), and the model's characterisation, model bench and agreement bench |
+| python/ | The daylight_sar package: the kit-device check (devices.py), the trim search (trim.py) and the DNL and INL measurement (linearity.py), with their unittest tests (`make test-python`), and the model's characterisation, model bench and agreement bench |
 | scripts/ | run_signoff, which `make test` calls, model_bench, which the model, agreement and decision benches call, compare_codes for `make convergence`, cpu_table for doc/runs/cpu.txt, and the datasheet's figure and table scripts |
 | tests/logic/ | The self-checking logic bench around the ideal column model (logic_tb.sv), the Icarus reset test (reset_tb.sv) and run_logic, the logic bench of signoff |
 | tests/faults/ | Planted faults, each a patch whose first lines say it is a deliberate test bug |
