@@ -44,7 +44,8 @@ Block diagram
        4-bit binary trim bank on TOPL, drawn in common centroid, 20.0 x 153.0 um
    * - refsw
      - Three-level bottom-plate switches with break-before-make, in three sizes, the
-       smallest also for the half unit
+       smallest also for the half unit; the wells of the VCM pair are on VCM while it
+       conducts and on the rails while it is off
    * - trimsw
      - Static switches that ground the far plates of the selected trim units
    * - topswitch
@@ -307,14 +308,15 @@ decides 0.05 mV, the smallest input tried (rows comparator_recovery and
 comparator_memory, extracted comparator, TOP stepped through 1 kOhm after the routed
 logic's delay, clean-clone run of .ci/run at b55d44d). The preamplifier then has 7.2 ns
 before the latch fires at ss_cold. The plates still at VCM follow every step of another
-plate on TOP and return through their low-threshold VCM pairs before that window, so the
-codes about a carry keep their width at ss_cold (rows carry_dnl_768 and carry_dnl_256). The drawn latch resolves 0.4 mV in 4.04 ns at ss_cold
+plate on TOP and return through their VCM pairs, whose wells are switched to VCM while
+they conduct, before that window, so the codes about a carry keep their width at ss_cold
+(rows carry_dnl_768 and carry_dnl_256). The drawn latch resolves 0.4 mV in 4.04 ns at ss_cold
 against 2.64 ns on its schematic, because its inner nodes carry about 6 fF of wiring
 each.
 
-The slowest plate returns to VCM in 2.8 ns at ss_cold, and the reversed array in 2.3 ns
+The slowest plate returns to VCM in 3.1 ns at ss_cold, and the reversed array in 2.5 ns
 of the 20 ns it is given (refsw and vcm_return benches, schematic reference switches,
-working tree on 1687666).
+working tree on ecc83ec).
 
 The comparator's decision noise is 105.3, 97.9 and 116.5 uV at tt, ss_cold and ff_hot
 (decision bench, extracted comparator, clean-clone run of .ci/run at b55d44d). Both

@@ -389,8 +389,9 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
      - .ci/run took 281 CPU-minutes (48 minutes on 8 cores), about 140 minutes on a
        two-core machine against CI's 120. The whole-channel transients took 219 of
        them, and the ten reference switches held 460 of the channel's 642 MOSFETs.
-     - A compact break-before-make driver, 26 MOSFETs a switch in place of 46, whose
-       paths wait on the other paths' gates (failure note refsw_compact_driver). The
+     - A compact break-before-make driver, 26 MOSFETs a switch in place of 46 (30 with
+       the VCM pair's well switches), whose paths wait on the other paths' gates
+       (failure note refsw_compact_driver). The
        mismatch rows moved to channel_mismatch, four rows a sample (dark at 1.1 V, 8 LSB
        below 1.4 V, 0.75 V below 1.4 V, 0.1 V below 1.1 V). channel35 keeps three rows
        (the first row after reset, a reset level below VTH, 0.75 V below 1.4 V) and
@@ -471,8 +472,9 @@ the eleventh decision of the stretch row). Figures named "run 3b787ff" come from
      - serious
      - At ss_cold, plates held at VCM returned slowly after the MSB step, so code 767 read
        1.90 LSB wide at trim code 9, DNL at the 0.9 limit before any mismatch.
-     - Low-threshold VCM pairs in every reference switch.
-     - Rows carry_dnl_768 and carry_dnl_256 (ramp benches at ss_cold).
+     - VCM pairs of nfet_01v8 and pfet_01v8 whose wells are switched to VCM while they
+       conduct, the nfet over deep n-well.
+     - Rows carry_dnl_768 and carry_dnl_256 (ramp benches at ss_cold); make devices.
 
 The figures of T2 came from a latch edge that the characterisation read about 0.3 ns
 late, so that at tt and ff_hot the latch's noise was not counted (failure note

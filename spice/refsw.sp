@@ -55,12 +55,23 @@ xmmbufn mgate mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xmswp B pgate VREFP VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 6/0.15: 1.2 V of gate drive at VREFN, 3.6 ns at ss_cold
 xmswn B ngate VREFN VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 40/0.15 and 16/0.35 low-threshold pair: VCM sits in the dead band of a standard-threshold
-* pair at ss_cold (2.2 kohm for 40 um of nfet with 1 mV across it), and the plates held at
-* VCM returned too slowly after another plate's step. The low-threshold pair conducts
-* about eight times as much there, and the plate returns in 2.8 ns (refsw bench, schematic).
-xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 40/0.15 and 16/0.15 VCM pair, each device with its body on VCM while the pair is on.
+* VCM sits in the dead band of the pair at ss_cold: with the bodies on the rails, 1 mV across
+* gives 3.5 uS per um of nfet and 1.8 of pfet, and the plates held at VCM returned too slowly
+* after another plate's step. With the body on VCM the threshold drops and they give 54 and
+* 14 uS per um (operating point of one device at ss_cold), and a plate returns from VREFP to
+* VCM in 3.1 ns there (refsw bench, schematic). The nfet sits in a p-well over deep n-well.
+xmswmn B mgate VCM pw sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmswmp B mgateb VCM nw sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* body switches: the wells follow the pair, on VCM while it is on and on the rails while
+* it is off, so a plate at VREFP or VREFN never forward-biases a junction of the pair
+* 2/0.3 to VCM: 0.3 um keeps their off leakage from VCM to the rails at 33 pA at ff_hot
+* for the three sizes (22 nA at 0.15 um)
+xmbnon pw mgate VCM pw sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpon nw mgateb VCM nw sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum to the rails: they only hold the wells
+xmbnoff pw mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbpoff nw mgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends refsw
 
@@ -111,9 +122,18 @@ xmmbufn mgate mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * 10/0.15 and 3/0.15: 8 units at cap high in 4.4 and 3.6 ns at ss_cold
 xmswp B pgate VREFP VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmswn B ngate VREFN VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 20/0.15 and 8/0.35: half the 16-unit VCM pair, low threshold as there
-xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20/0.15 and 8/0.15: half the 16-unit VCM pair, bodies switched as there
+xmswmn B mgate VCM pw sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmswmp B mgateb VCM nw sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* body switches: the wells follow the pair, on VCM while it is on and on the rails while
+* it is off, so a plate at VREFP or VREFN never forward-biases a junction of the pair
+* 1/0.3 to VCM: 0.3 um keeps their off leakage from VCM to the rails at 33 pA at ff_hot
+* for the three sizes (22 nA at 0.15 um)
+xmbnon pw mgate VCM pw sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpon nw mgateb VCM nw sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum to the rails: they only hold the wells
+xmbnoff pw mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbpoff nw mgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends refsw_mid
 
@@ -162,9 +182,18 @@ xmmbufn mgate mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xmswp B pgate VREFP VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/0.15: 3.6 ns at ss_cold
 xmswn B ngate VREFN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 6/0.15 and 3/0.35 low threshold: twice the 16-unit path for each unit, because the 2-unit
-* plate held the reversed return back at ss_cold with half that
-xmswmn B mgate VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmswmp B mgateb VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6/0.15 and 3/0.15: twice the 16-unit path for each unit, because the 2-unit plate held the
+* reversed return back at ss_cold with half that; bodies switched as on the 16-unit pair
+xmswmn B mgate VCM pw sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmswmp B mgateb VCM nw sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* body switches: the wells follow the pair, on VCM while it is on and on the rails while
+* it is off, so a plate at VREFP or VREFN never forward-biases a junction of the pair
+* 0.5/0.3 to VCM: 0.3 um keeps their off leakage from VCM to the rails at 33 pA at ff_hot
+* for the three sizes (22 nA at 0.15 um)
+xmbnon pw mgate VCM pw sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbpon nw mgateb VCM nw sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum to the rails: they only hold the wells
+xmbnoff pw mgateb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbpoff nw mgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends refsw_small
