@@ -316,7 +316,7 @@ each.
 
 The slowest plate returns to VCM in 3.1 ns at ss_cold, and the reversed array in 2.5 ns
 of the 20 ns it is given (refsw and vcm_return benches, schematic reference switches,
-working tree on ecc83ec).
+clean-clone run of .ci/run at 6893c72).
 
 The comparator's decision noise is 105.3, 97.9 and 116.5 uV at tt, ss_cold and ff_hot
 (decision bench, extracted comparator, clean-clone run of .ci/run at b55d44d). Both

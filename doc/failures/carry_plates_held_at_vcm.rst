@@ -42,7 +42,7 @@ reference switches, 29 to 40 rows a run):
      - -0.10
      - +0.50
      - -0.05
-   * - 9, standard-threshold VCM pair with its wells switched to VCM (working tree on ecc83ec)
+   * - 9, standard-threshold VCM pair with its wells switched to VCM (clean-clone run of 6893c72, 43 rows)
      - 0.00
      - -0.15
      - +0.50
@@ -54,7 +54,7 @@ column read +0.90 LSB, at the limit with nothing left for the array's mismatch. 
 at trim code 8 gave code 767 from about 767.9 to 769.9 LSB, two LSB wide.
 
 In the same run of d8f75ad, codes 254 to 257 read 0.00, +0.05, +0.30 and 0.00 (ramp_256;
-the same with the wells switched, working tree on ecc83ec),
+the same with the wells switched, clean-clone run of 6893c72),
 and the model's column 0 without noise at trim code 9 gives -0.18 and +0.14 LSB for codes
 767 and 768, and +0.15 and -0.18 for 255 and 256 (model bench at ss_cold). The
 transistors' extra 0.2 to 0.35 LSB on codes 768 and 256 is the part of the return that
@@ -78,7 +78,7 @@ against 1.8 with its body on VDDA (operating point of one device). Small switche
 wells back on the rails while the pair is off, so a plate at VREFP or VREFN never
 forward-biases a junction of the pair. The nfet sits in a p-well over deep n-well.
 
-Figures of the fix (refsw and vcm_return benches, schematic, working tree on ecc83ec):
+Figures of the fix (refsw and vcm_return benches, schematic, clean-clone run of 6893c72):
 
 - The slowest plate returns to LSB/4 at VCM in 3.07 ns at ss_cold, against 2.8 ns with
   the low-threshold pair and 16.9 ns with the first pair.
@@ -86,7 +86,7 @@ Figures of the fix (refsw and vcm_return benches, schematic, working tree on ecc
 - Break-before-make reads 0.41, 0.555 and 0.324 ns.
 - vcm_return reads 2.54 ns at ss_cold.
 
-Other choices were tried on the same benches and dropped:
+Other choices were tried on the same benches (working tree on ecc83ec) and dropped:
 
 - Three times the widths, bodies on the rails: 7.2 ns at ss_cold, over refsw_settling's
   5 ns.

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import tempfile
 import unittest
@@ -44,13 +46,18 @@ class DevicesTest(unittest.TestCase):
         self.assertEqual(len(faults), 1)
 
     def test_unreadable_and_empty_fail(self):
-        self.assertEqual(devices.main([]), 2)
-        with tempfile.TemporaryDirectory() as folder:
+        # the check's own report is kept out of the test log, where its FAIL lines would
+        # read as a failure of the project
+        report = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(report), \
+                contextlib.redirect_stderr(report):
+            self.assertEqual(devices.main([]), 2)
             missing = os.path.join(folder, "missing.sp")
             self.assertEqual(devices.main([missing]), 1)
             empty = os.path.join(folder, "empty.sp")
             open(empty, "w").close()
             self.assertEqual(devices.main([empty]), 1)
+        self.assertIn("can't be read", report.getvalue())
 
 
 if __name__ == "__main__":
