@@ -38,13 +38,16 @@ def spice_cards(text):
 
 
 def script_lines(text):
-    """(line number, code) for each line of a Tcl or Python script, comments dropped."""
+    """(line number, line) for each line of a Tcl or Python script but whole-line comments.
+
+    A " #" later in a line may sit inside a string, so the rest of the line is kept and a
+    device named after it is checked too."""
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if not stripped or stripped.startswith("#"):
             continue
-        lines.append((number, stripped.split(" #", 1)[0]))
+        lines.append((number, stripped))
     return lines
 
 

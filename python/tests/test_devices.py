@@ -20,6 +20,7 @@ LAYOUT = """# sky130::sky130_fd_pr__pfet_01v8_hvt in a comment
 set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 m1 {*}$params
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_hvt m2
+set label "row #2 sky130_fd_pr__nfet_01v8_lvt"
 """
 
 
@@ -38,8 +39,10 @@ class DevicesTest(unittest.TestCase):
     def test_layout_procedures_and_comments(self):
         uses, faults = devices.check_text(LAYOUT, "layout/sw.tcl")
         self.assertEqual(uses, {"nfet_01v8": 1, "pfet_01v8": 0, "cap_mim_m3_1": 1})
-        self.assertEqual(len(faults), 1)
+        self.assertEqual(len(faults), 2)
         self.assertIn("sky130_fd_pr__pfet_01v8_hvt", faults[0])
+        # a name after " #" inside a string still counts
+        self.assertIn("sw.tcl:5: sky130_fd_pr__nfet_01v8_lvt", faults[1])
 
     def test_mosfet_card_fails(self):
         uses, faults = devices.check_text("m1 d g s b nmos w=1 l=1\n", "spice/m.sp")
