@@ -191,8 +191,12 @@ Operating conditions
      - 0.3 to 1.4 V, dV = VRST - VSIG from 0 to 0.8 V
    * - Trim code
      - Chosen per column by the production trim search (python/daylight_sar/trim.py).
-       Code 8 is the bridge's centre. The model's search picked codes 5 to 10 over 256
-       mismatched columns at tt.
+       Code 8 nulls the carry of the drawn array alone (cdac_carry bench, nothing but the
+       array on TOPL); in the analog top the sampler's switch on TOPL also loads TOPL and
+       moves the code that a part needs, which the trim search finds. The model's array
+       capacitances are the drawn array's alone, without the sampler's load on TOPL; over
+       three mismatch draws of 256 columns its search picked codes 4 to 9 at tt, 6 to 11
+       at ss_cold and 1 to 7 at ff_hot (model, clean-clone run of .ci/run at 6893c72).
 
 The transfer is dV = (DCDS + 1/2) LSB with LSB = 0.78125 mV. DCDS is 0 at or below
 dV = 0 and 1023 at or beyond full scale. The reset level must sit above VTH, so conversion

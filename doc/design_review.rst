@@ -54,8 +54,8 @@ Plan
      - A unit bridge is exact only with 31 units on TOPL, and the trim only adds
        capacitance there, so the search always chose code 0.
      - Bridge of one unit plus a 1.1 um square, so that the carry zero falls near code 8
-       on the extracted array.
-     - cdac_carry on the extracted array (signoff/cdac.toml): best codes 8, 9 and 5 at
+       on the extracted array alone.
+     - cdac_carry on the extracted array alone (signoff/cdac.toml): best codes 8, 9 and 5 at
        tt, ss_cold and ff_hot, residues 0.040, -0.051 and 0.029 LSB, trim steps 0.115 to
        0.137 LSB a code. The model's ``lin_yield_pct`` is not built yet.
    * - R4

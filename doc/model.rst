@@ -13,9 +13,11 @@ Equations
 
 The array is held as charge on its floating nodes: TOP, TOPL and the far plates of the
 unselected trim units. Every capacitance between a floating node and another node comes
-from the extracted array. TOP also carries device charge that is not linear in its
-voltage. While TOP samples, that is the sampler's and the open input switch's charge,
-q_open(V). Once the preamplifier input has joined TOP, it is q_hold(V).
+from the extracted array alone. The switches' own capacitances on TOPL and on the far
+trim plates are left out, so the model's carry and the trim code that nulls it are the
+array's, without the sampler's load on TOPL. TOP also carries device charge that is not
+linear in its voltage. While TOP samples, that is the sampler's and the open input
+switch's charge, q_open(V). Once the preamplifier input has joined TOP, it is q_hold(V).
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ SOURCES = {
     "ramp_256": "transistors, extracted layouts",
     "vcm_return": "transistors, extracted array",
     "agreement": "model and transistors, extracted layouts",
-    "cdac_carry": "extracted array",
+    "cdac_carry": "extracted array alone",
     "comparator": "extracted comparator",
     "comparator_noise": "extracted comparator",
     "comparator_memory": "extracted comparator",

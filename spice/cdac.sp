@@ -77,13 +77,14 @@ xc0a TOPL B0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xcha TOPL BH sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 
 * bridge, one unit plus 1.1 um square (3.3 fF): the drawn array's own TOPL load moves the
-* carry zero down, and 1.1 um brings it back near trim code 8 on the extracted netlist
+* carry zero down, and 1.1 um brings it back near trim code 8 for the extracted array alone
+* (cdac_carry bench); the sampler's switch on TOPL moves it in the analog top
 xcba TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xcbb TOP TOPL sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * termination, 1.35 um square (4.5 fF): with the half unit at VCM it keeps TOPL's 21 fF, so the
-* best trim codes stay 8, 9 and 5 at tt, ss_cold and ff_hot (same run). It sits on the small
-* bridge capacitor's TOPL plate, so its top plate is VSSA
+* best trim codes of the array alone stay 8, 9 and 5 at tt, ss_cold and ff_hot (same run). It
+* sits on the small bridge capacitor's TOPL plate, so its top plate is VSSA
 xcterm VSSA TOPL sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 
 * trim bank, 1.58 um square unit (6.0 fF): 0.16 lsb of carry step a code in the schematic,

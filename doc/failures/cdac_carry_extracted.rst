@@ -26,4 +26,4 @@ middle rows, so their tracks are short, and each trim track has empty places bes
 With the bridge's small capacitor grown from 1.0 to 1.1 um square the best codes are 8,
 9 and 5 at tt, ss_cold and ff_hot, with residues of 0.040, -0.051 and 0.029 LSB and trim
 steps of 0.126, 0.137 and 0.115 LSB a code (signoff run signoff/cdac.toml, extracted
-array).
+array alone, nothing else on TOPL).
