@@ -196,7 +196,7 @@ Operating conditions
        moves the code that a part needs, which the trim search finds. The model's array
        capacitances are the drawn array's alone, without the sampler's load on TOPL; over
        three mismatch draws of 256 columns its search picked codes 4 to 9 at tt, 6 to 11
-       at ss_cold and 1 to 7 at ff_hot (model, clean-clone run of .ci/run at 6893c72).
+       at ss_cold and 1 to 7 at ff_hot (model, clean-clone run of .ci/run at 791c6e2).
 
 The transfer is dV = (DCDS + 1/2) LSB with LSB = 0.78125 mV. DCDS is 0 at or below
 dV = 0 and 1023 at or beyond full scale. The reset level must sit above VTH, so conversion
